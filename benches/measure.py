@@ -123,3 +123,22 @@ def average(time, value, start, stop):
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     levels = np.interp(grid, time, value)
     return float(np.sum((levels[1:] + levels[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def noise_contributors(text, count=5):
+    """The largest devices in an ngspice noise summary ('inoise_total_DEVICE = value' lines), largest first."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split("=")
+        if len(words) != 2:
+            continue
+        name, value = words[0].strip(), words[1].strip()
+        if not name.startswith("inoise_total_") or name.endswith(("_1overf", "_thermal", "_shot")):
+            continue
+        try:
+            found[name[len("inoise_total_"):]] = float(value)
+        except ValueError:
+            raise MeasureError(f"not a number: {line.strip()!r}") from None
+    if not found:
+        raise MeasureError("no device contributions in the noise summary")
+    return sorted(found.items(), key=lambda item: -item[1])[:count]

@@ -119,3 +119,26 @@ def test_read_columns(tmp_path):
     empty.write_text("\n")
     with pytest.raises(MeasureError):
         measure.read_columns(empty)
+
+
+SUMMARY = """inoise_total = 3.6e-06
+inoise_total_xa.r1 = 1.0e-06
+inoise_total_xa.r1_thermal = 1.0e-06
+inoise_total_xb.m2 = 3.0e-06
+inoise_total_xb.m2_1overf = 2.0e-06
+inoise_total_xc.r9 = 2.0e-06
+onoise_total_xb.m2 = 9.0e-06
+"""
+
+
+def test_noise_contributors_in_order():
+    assert measure.noise_contributors(SUMMARY) == [("xb.m2", 3e-6), ("xc.r9", 2e-6), ("xa.r1", 1e-6)]
+    swapped = SUMMARY.replace("3.0e-06\ninoise_total_xb.m2_1", "0.5e-06\ninoise_total_xb.m2_1")
+    assert measure.noise_contributors(swapped, 2) == [("xc.r9", 2e-6), ("xa.r1", 1e-6)]
+
+
+def test_noise_contributors_refuse_garbled_or_empty():
+    with pytest.raises(MeasureError):
+        measure.noise_contributors("inoise_total_xa.r1 = many\n")
+    with pytest.raises(MeasureError):
+        measure.noise_contributors("onoise_total = 1e-6\n")

@@ -1,0 +1,53 @@
+dac switching edges and supply current
+.param period=50n
+
+* supply with clock-rate ripple
+vsupply vdd_source 0 dc {vdd} sin(0 {ripple/2} 40meg)
+rsupply vdd_source vdd_l {rsupply}
+lsupply vdd_l vdd {lsupply}
+
+* bias on its own quiet supply, so idd is the dac alone
+vbias_supply vdd_bias 0 {vdd}
+xbias ib1 ib2 ibq ibd vdd_bias 0 bias
+xload1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload3 ibq ibq 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+vref vref_source 0 {vref}
+rref vref_source vref {rsource}
+
+* complementary data, standing in for the quantizer's buffers
+vd d_source 0 pulse(0 {vdd} {period} 0.2n 0.2n {period/2 - 0.2n} {period})
+vdb db_source 0 pulse({vdd} 0 {period} 0.2n 0.2n {period/2 - 0.2n} {period})
+rd d_source d {rsource}
+rdb db_source db {rsource}
+
+* virtual grounds held at the common mode, used as ammeters
+voutp outp 0 {vcm}
+voutn outn 0 {vcm}
+
+xdut d db vref rref outp outn vcmo ibd vdd 0 dac
+
+* bench rref, 50 kOhm and the 50 Ohm segment
+xrref rref rref_tap 0 rppd w=1u l=194.3u b=0
+xrref_segment rref_tap 0 0 rppd w=4u l=0.5u b=0
+
+.tran 5p {4*period}
+.save v(d) i(voutp) i(voutn) i(vsupply)
+
+.control
+run
+let output = i(voutn) - i(voutp)
+meas tran rise_delay trig v(d) val=0.6 rise=1 td=90n targ output val=0 rise=1 td=90n
+meas tran fall_delay trig v(d) val=0.6 fall=1 td=110n targ output val=0 fall=1 td=110n
+meas tran idd_average avg i(vsupply) from=2*50n to=4*50n
+let rise_ns = rise_delay*1e9
+let fall_ns = fall_delay*1e9
+let edge_skew_ps = abs(rise_delay - fall_delay)*1e12
+let idd_ma = -idd_average*1e3
+echo rise_ns = $&rise_ns
+echo fall_ns = $&fall_ns
+echo edge_skew_ps = $&edge_skew_ps
+echo idd_ma = $&idd_ma
+.endc
+.end

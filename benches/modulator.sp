@@ -1,0 +1,35 @@
+ormct2 modulator converting 0.3 FS for 200 cycles from a defined start
+.param fs_in=0.3
+
+* supply, with the drive logic's ripple at the clock rate
+vsupply vdd_source 0 dc {vdd} sin({vdd} {ripple/2} 40meg)
+rsupply vdd_source vdd_l {rsupply}
+lsupply vdd_l vdd {lsupply}
+
+* input and reference from 50 Ohm drivers
+vinp vinp_source 0 {vcm + fs_in/2}
+vinn vinn_source 0 {vcm - fs_in/2}
+rinp vinp_source vinp {rsource}
+rinn vinn_source vinn {rsource}
+vref vref_source 0 {vref}
+rref vref_source vref {rsource}
+
+* 40 MHz clock, first rising edge at 12.5 ns
+vclk clk_source 0 pulse(0 {vdd} 12.4n 0.2n 0.2n 12.3n 25n)
+rclk clk_source clk {rsource}
+
+.include $ROOT/benches/trim.inc
+
+xdut vinp vinn vref clk trim3 trim2 trim1 trim0 d db vdd 0 ormct2
+* stand-in for the logic's input pins
+xwire_d d 0 cparasitic c=10f
+xwire_db db 0 cparasitic c=10f
+
+.save v(clk) v(d) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) i(vsupply)
+.tran 0.05n 5.02u
+
+.control
+run
+linearize v(clk) v(d) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) i(vsupply)
+wrdata modulator.txt v(clk) v(d) v(xdut.int1p)-v(xdut.int1n) v(xdut.int2p)-v(xdut.int2n) i(vsupply)
+.endc

@@ -1,0 +1,44 @@
+input-referred noise of the first integrator with dac and bias, 10 Hz to 400 kHz, from .noise
+
+vsupply vdd_source 0 dc {vdd}
+rsupply vdd_source vdd_l {rsupply}
+lsupply vdd_l vdd {lsupply}
+
+* the input source is the noise reference, so the estimate is referred to the differential input
+vinp vinp_source 0 {vcm} ac 1
+vinn vinn_source 0 {vcm}
+rinp vinp_source vinp {rsource}
+rinn vinn_source vinn {rsource}
+vref vref_source 0 {vref}
+rref vref_source vref {rsource}
+
+* static dac switches, so both cells' noise counts in full
+vd d_source 0 {vdd}
+vdb db_source 0 0
+rd d_source d {rsource}
+rdb db_source db {rsource}
+
+.include trim.inc
+
+xbias ib1 ib2 ibq ibd vdd 0 bias
+xint1 vinp vinn vgp vgn int1p int1n rref trim3 trim2 trim1 trim0 ib1 vcmo vdd 0 integrator1
+xdac d db vref rref vgp vgn vcmo ibd vdd 0 dac
+xint2 int1p int1n int2p int2n trim3 trim2 trim1 trim0 ib2 vcmo vdd 0 integrator2
+xwire_q2p int2p 0 cparasitic c=30f
+xwire_q2n int2n 0 cparasitic c=30f
+
+* bench-only servo: closes the integrator's dc path below 10 Hz
+lservo_p int1n vgp 1e9
+lservo_n int1p vgn 1e9
+
+.noise v(int1p, int1n) vinp dec 20 10 400k 1
+.control
+op
+let vg_cm = (v(vgp) + v(vgn))/2
+print vg_cm
+run
+setplot noise2
+let vn_uvrms = inoise_total*1e6
+print vn_uvrms
+print all > noise_contributors.txt
+.endc

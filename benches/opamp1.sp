@@ -1,0 +1,98 @@
+op-amp 1 gain and integrator loop phase margin
+.include ../ip/integrator1.spice
+.include ../ip/integrator2.spice
+.include ../ip/bias.spice
+.include trim.inc
+
+.param vdd=1.2 vref=0.5 vcm=0.6 ripple=0.05 rsupply=1.0 lsupply=1e-9 rsource=50.0
+
+* supply
+vsupply supply 0 {vdd}
+rsupply supply supply_r {rsupply}
+lsupply supply_r vdd {lsupply}
+vss vss 0 0
+
+* differential input around vcm
+vinp drive_p 0 dc {vcm} ac 0.5
+vinn drive_n 0 dc {vcm} ac 0.5 180
+rinp drive_p inp {rsource}
+rinn drive_n inn {rsource}
+
+* stand-ins until the dac and bias blocks exist: vcmo behind 60 kohm, rref from 0.5 v
+* through 50 ohm, and 50 ff per side of dac output capacitance
+vcmo vcmo_drive 0 {1.2*vref}
+rcmo vcmo_drive vcmo 60k
+vref ref_drive 0 {vref}
+rref ref_drive rref {rsource}
+xdacp vgp vss cparasitic c=50f
+xdacn vgn vss cparasitic c=50f
+
+xbias ib1 ib2 ibq ibd vdd vss bias
+
+xdut inp inn vgp vgn outp outn rref trim3 trim2 trim1 trim0 ib1 vcmo vdd vss integrator1
+xload outp outn out2p out2n trim3 trim2 trim1 trim0 ib2 vcmo vdd vss integrator2
+xpreampp out2p vss cparasitic c=30f
+xpreampn out2n vss cparasitic c=30f
+
+* bench-only dc servo, 1e6 H with 1 Mohm from each output to the virtual ground it feeds
+* back to. The resistor keeps the virtual grounds at vcm and rules out an operating point
+* with the outputs and virtual grounds together at vss and the input pair off.
+lservop outp servop 1e6
+rservop servop vgn 1meg
+lservon outn servon 1e6
+rservon servon vgp 1meg
+lservo2p out2p servo2p 1e6
+rservo2p servo2p xload.vgn 1meg
+lservo2n out2n servo2n 1e6
+rservo2n servo2n xload.vgp 1meg
+
+* differential current injection at the outputs, off in the first run
+iinjp 0 outp dc 0 ac 0
+iinjn 0 outn dc 0 ac 0
+
+* rshunt gives the off trim plates a dc path, without it the operating point fails
+.options rshunt=1e11
+
+.control
+set num_threads=1
+op
+let vg_cm = (v(vgp) + v(vgn))/2
+let out_cm = (v(outp) + v(outn))/2
+let idd_ma = -i(vsupply)*1e3
+echo vg_cm = $&vg_cm
+echo out_cm = $&out_cm
+echo idd_ma = $&idd_ma
+
+* open-loop gain read at the ports with the input driven
+ac dec 40 1k 3g
+let gain = (v(outp) - v(outn))/(v(vgp) - v(vgn))
+let gain_mag = mag(gain)
+let gain_mag_db = db(gain)
+meas ac gain_db find gain_mag_db at=10k
+* C1 carries vg straight to the output, so above about 200 MHz the ratio flattens near
+* C1/(C1 + Cload) and its unity crossing says little. The unity-gain frequency is taken as
+* the gain-bandwidth product at 10 MHz, inside the -20 dB/decade region.
+meas ac gain_10m find gain_mag at=10meg
+let gbw_mhz = gain_10m*10
+echo gbw_mhz = $&gbw_mhz
+
+* The loop can't be cut inside the cell, so it is taken as two runs. With the
+* input quiet and a current pushed into the outputs, the network alone sets
+* beta = -(vgp - vgn)/(outp - outn), and the loop gain is the gain above times beta.
+alter vinp acmag=0
+alter vinn acmag=0
+alter iinjp acmag=1
+alter iinjn acmag=1
+alter @iinjn[acphase]=180
+ac dec 40 1k 3g
+let loop = ac1.gain*(-(v(vgp) - v(vgn))/(v(outp) - v(outn)))
+let loop_mag = mag(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac crossover when loop_mag=1 fall=1
+meas ac phase_at find loop_phase at=crossover
+let pm_deg = 180 + phase_at
+echo pm_deg = $&pm_deg
+let crossover_mhz = crossover/1e6
+echo crossover_mhz = $&crossover_mhz
+.endc
+.end

@@ -1,0 +1,78 @@
+op-amp 2 integrator loop phase margin
+.include ../ip/integrator2.spice
+.include ../ip/bias.spice
+.include trim.inc
+
+.param vdd=1.2 vref=0.5 vcm=0.6 ripple=0.05 rsupply=1.0 lsupply=1e-9 rsource=50.0
+
+* supply
+vsupply supply 0 {vdd}
+rsupply supply supply_r {rsupply}
+lsupply supply_r vdd {lsupply}
+vss vss 0 0
+
+* differential input around vcm
+vinp drive_p 0 dc {vcm} ac 0.5
+vinn drive_n 0 dc {vcm} ac 0.5 180
+rinp drive_p inp {rsource}
+rinn drive_n inn {rsource}
+
+* stand-ins until the dac and bias blocks exist: vcmo behind 60 kohm
+vcmo vcmo_drive 0 {1.2*vref}
+rcmo vcmo_drive vcmo 60k
+
+xbias ib1 ib2 ibq ibd vdd vss bias
+
+xdut inp inn outp outn trim3 trim2 trim1 trim0 ib2 vcmo vdd vss integrator2
+xpreampp outp vss cparasitic c=30f
+xpreampn outn vss cparasitic c=30f
+
+* bench-only dc servo, 1e6 H with 1 Mohm from each output to the virtual ground it feeds
+* back to. The resistor keeps the virtual grounds at vcm and rules out an operating point
+* with the outputs and virtual grounds together at vss and the input pair off.
+lservop outp servop 1e6
+rservop servop xdut.vgn 1meg
+lservon outn servon 1e6
+rservon servon xdut.vgp 1meg
+
+* differential current injection at the outputs, off in the first run
+iinjp 0 outp dc 0 ac 0
+iinjn 0 outn dc 0 ac 0
+
+* rshunt gives the off trim plates a dc path, without it the operating point fails
+.options rshunt=1e11
+
+.control
+set num_threads=1
+op
+let vg_cm = (v(xdut.vgp) + v(xdut.vgn))/2
+let out_cm = (v(outp) + v(outn))/2
+let idd_ma = -i(vsupply)*1e3
+echo vg_cm = $&vg_cm
+echo out_cm = $&out_cm
+echo idd_ma = $&idd_ma
+
+* op-amp gain read at its own virtual grounds with the input driven
+ac dec 40 1k 3g
+let gain = (v(outp) - v(outn))/(v(xdut.vgp) - v(xdut.vgn))
+
+* The loop can't be cut inside the cell, so it is taken as two runs. With the
+* input quiet and a current pushed into the outputs, the network alone sets
+* beta = -(vgp - vgn)/(outp - outn), and the loop gain is the gain above times beta.
+alter vinp acmag=0
+alter vinn acmag=0
+alter iinjp acmag=1
+alter iinjn acmag=1
+alter @iinjn[acphase]=180
+ac dec 40 1k 3g
+let loop = ac1.gain*(-(v(xdut.vgp) - v(xdut.vgn))/(v(outp) - v(outn)))
+let loop_mag = mag(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac crossover when loop_mag=1 fall=1
+meas ac phase_at find loop_phase at=crossover
+let pm_deg = 180 + phase_at
+echo pm_deg = $&pm_deg
+let crossover_mhz = crossover/1e6
+echo crossover_mhz = $&crossover_mhz
+.endc
+.end

@@ -1,0 +1,44 @@
+first integrator rejection of supply ripple at 100 kHz, with dac and bias
+* supply carries the ac stimulus
+vsupply vdd_source 0 dc {vdd} ac 1
+rsupply vdd_source vdd_l {rsupply}
+lsupply vdd_l vdd {lsupply}
+
+* quiet inputs and reference from 50 Ohm drivers
+vinp vinp_source 0 {vcm}
+vinn vinn_source 0 {vcm}
+rinp vinp_source vinp {rsource}
+rinn vinn_source vinn {rsource}
+vref vref_source 0 {vref}
+rref vref_source vref {rsource}
+
+* dac held in one state, as between two edges
+vd d_source 0 {vdd}
+vdb db_source 0 0
+rd d_source d {rsource}
+rdb db_source db {rsource}
+
+.include trim.inc
+
+xbias ib1 ib2 ibq ibd vdd 0 bias
+xint1 vinp vinn vgp vgn int1p int1n rref trim3 trim2 trim1 trim0 ib1 vcmo vdd 0 integrator1
+xdac d db vref rref vgp vgn vcmo ibd vdd 0 dac
+xint2 int1p int1n int2p int2n trim3 trim2 trim1 trim0 ib2 vcmo vdd 0 integrator2
+* quantizer input stand-in
+xwire_q2p int2p 0 cparasitic c=30f
+xwire_q2n int2n 0 cparasitic c=30f
+
+* bench-only servo: closes the integrator's dc path, open at every frequency of interest
+lservo_p int1n vgp 1e9
+lservo_n int1p vgn 1e9
+
+.ac dec 10 1k 10meg
+.meas ac ripple_gain find vdb(int1p, int1n) at=100k
+.control
+op
+let vg_cm = (v(vgp) + v(vgn))/2
+print vg_cm
+run
+let psrr_db = -ripple_gain
+print psrr_db
+.endc
