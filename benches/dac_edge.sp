@@ -2,7 +2,7 @@ dac switching edges and supply current
 .param period=50n
 
 * supply with clock-rate ripple
-vsupply vdd_source 0 dc {vdd} sin(0 {ripple/2} 40meg)
+vsupply vdd_source 0 dc {vdd} sin({vdd} {ripple/2} 40meg)
 rsupply vdd_source vdd_l {rsupply}
 lsupply vdd_l vdd {lsupply}
 
@@ -34,16 +34,25 @@ xrref_segment rref_tap 0 0 rppd w=4u l=0.5u b=0
 
 .tran 5p {4*period}
 .save v(d) i(voutp) i(voutn) i(vsupply)
+.csparam half_vdd = {vdd/2}
 
+* Each delay runs from the d crossing to the first crossing of the midpoint
+* between the settled output levels after it, because switch-gate feedthrough
+* spikes the current before the d edge reaches vdd/2.
 .control
 run
 let output = i(voutn) - i(voutp)
-meas tran rise_delay trig v(d) val=0.6 rise=1 td=90n targ output val=0 rise=1 td=90n
-meas tran fall_delay trig v(d) val=0.6 fall=1 td=110n targ output val=0 fall=1 td=110n
-meas tran idd_average avg i(vsupply) from=2*50n to=4*50n
-let rise_ns = rise_delay*1e9
-let fall_ns = fall_delay*1e9
-let edge_skew_ps = abs(rise_delay - fall_delay)*1e12
+meas tran output_low avg output from=90n to=99n
+meas tran output_high avg output from=115n to=124n
+let output_mid = (output_low + output_high)/2
+meas tran d_rise when v(d)=$&half_vdd rise=1 td=95n
+meas tran d_fall when v(d)=$&half_vdd fall=1 td=120n
+meas tran output_rise when output=$&output_mid rise=1 td=$&d_rise
+meas tran output_fall when output=$&output_mid fall=1 td=$&d_fall
+meas tran idd_average avg i(vsupply) from=100n to=200n
+let rise_ns = (output_rise - d_rise)*1e9
+let fall_ns = (output_fall - d_fall)*1e9
+let edge_skew_ps = abs(rise_ns - fall_ns)*1e3
 let idd_ma = -idd_average*1e3
 echo rise_ns = $&rise_ns
 echo fall_ns = $&fall_ns

@@ -16,9 +16,10 @@ WINDOW = 160
 # int1 gains Ts/(Rin C1) volts a period at full scale, restored by the trim at every corner
 INT1_GAIN = 0.2
 
-# defined start: integrators at their common mode, the loop's last decision a zero
-START = {"v(xdut.int1p)": "0.6", "v(xdut.int1n)": "0.6", "v(xdut.int2p)": "0.6", "v(xdut.int2n)": "0.6",
-         "v(d)": "0", "v(db)": "{vdd}"}
+# defined start: integrating capacitors empty with both sides at the common mode, the last decision a zero
+START = {"v(xdut.int1p)": "0.6", "v(xdut.int1n)": "0.6", "v(xdut.vgp)": "0.6", "v(xdut.vgn)": "0.6",
+         "v(xdut.int2p)": "0.6", "v(xdut.int2n)": "0.6", "v(xdut.xint2.vgp)": "0.6", "v(xdut.xint2.vgn)": "0.6",
+         "v(xdut.xint2.zp)": "0.6", "v(xdut.xint2.zn)": "0.6", "v(d)": "0", "v(db)": "{vdd}"}
 
 
 def compose(root, folder, header, netlist):

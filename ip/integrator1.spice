@@ -93,8 +93,8 @@ xmt tail ibias vss vss sg13_lv_nmos w=28u l=1u ng=14 as=5.44p ad=4.76p ps=21.4u 
 * input pair
 xm1 xp inp tail vss sg13_lv_nmos w=48u l=0.75u ng=8 as=10.2p ad=8.16p ps=33.4u pd=26.7u                                ; weak inversion, wl 36 um2 for offset, l 0.75u for gain
 xm2 xn inn tail vss sg13_lv_nmos w=48u l=0.75u ng=8 as=10.2p ad=8.16p ps=33.4u pd=26.7u
-xm3 xp cmc vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 as=4.76p ad=2.38p ps=15.4u pd=7.68u                                  ; 35 ua, 3.5 times xm11
-xm4 xn cmc vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 as=4.76p ad=2.38p ps=15.4u pd=7.68u
+xm3 xp cmg vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 as=4.76p ad=2.38p ps=15.4u pd=7.68u                                  ; 35 ua, 3.5 times xm11
+xm4 xn cmg vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 as=4.76p ad=2.38p ps=15.4u pd=7.68u
 
 * output stage
 xm5 outp xp vdd vdd sg13_lv_pmos w=72u l=0.25u ng=12 as=14.3p ad=12.2p ps=46.8u pd=40.1u                               ; 300 ua, gm near 4 ms sets the second pole
@@ -115,6 +115,7 @@ xme tailc ibias vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=8.04u p
 xm9 cmc cm tailc vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=4.68u pd=4.68u                                 ; error pair at vcmo
 xm10 dump vcmo tailc vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=4.68u pd=4.68u
 xm11 cmc cmc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=4.68u pd=4.68u                                 ; 10 ua diode, drives the load gates
+xrlink cmc cmg vss rppd w=4u l=0.5u b=0                                                                                ; about 50 ohm, the cm loop bench breaks the loop across it
 xm12 dump dump vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=4.68u pd=4.68u
 
 * wire loads

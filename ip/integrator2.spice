@@ -107,8 +107,8 @@ xmt tail ibias vss vss sg13_lv_nmos w=16u l=1u ng=8 as=3.4p ad=2.72p ps=13.4u pd
 * input pair
 xm1 xp inp tail vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=2.72p ps=17.4u pd=8.68u                                 ; small pair keeps vg capacitance low, r2 and rz with it set a pole in the feedback
 xm2 xn inn tail vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=2.72p ps=17.4u pd=8.68u
-xm3 xp cmc vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=9.36u pd=4.68u                                   ; 20 ua, 2 times xm11
-xm4 xn cmc vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=9.36u pd=4.68u
+xm3 xp cmg vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=9.36u pd=4.68u                                   ; 20 ua, 2 times xm11
+xm4 xn cmg vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=9.36u pd=4.68u
 
 * output stage
 xm5 outp xp vdd vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=8.16p ad=5.44p ps=26u pd=17.4u                                   ; 140 ua
@@ -129,6 +129,7 @@ xme tailc ibias vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=8.04u p
 xm9 cmc cm tailc vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=4.68u pd=4.68u                                 ; error pair at vcmo
 xm10 dump vcmo tailc vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=4.68u pd=4.68u
 xm11 cmc cmc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=4.68u pd=4.68u                                 ; 10 ua diode, drives the load gates
+xrlink cmc cmg vss rppd w=4u l=0.5u b=0                                                                                ; about 50 ohm, the cm loop bench breaks the loop across it
 xm12 dump dump vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=4.68u pd=4.68u
 
 * wire loads
