@@ -60,6 +60,10 @@ iinj2 0 xload.xamp.cmg dc 0 ac 0
 * Middlebrook double injection: tv = -v(cmc)/v(cmg) from the voltage run,
 * ti = -i(cmc to cmg)/i(into cmg) from the current run, and the loop gain is
 * t = (tv ti - 1)/(tv + ti + 2), free of the loading at the break.
+* The phase of t rises from 0 at low frequency, because the finite output resistance of
+* the input pair tail closes a positive common-mode loop through C1 (outputs to virtual
+* grounds), which puts right half plane poles in t. The margin is therefore taken as the
+* angle between t and -1 at the unity crossing.
 .control
 set num_threads=1
 op
@@ -96,7 +100,7 @@ let loop_phase = 180/pi*cph(loop1)
 meas ac cmfb1_gain_db find loop_db at=10k
 meas ac crossover1 when loop_mag=1 fall=1
 meas ac phase1 find loop_phase at=crossover1
-let pm_deg = 180 + phase1
+let pm_deg = 180 - abs(phase1 - 360*floor(phase1/360 + 0.5))
 echo pm_deg = $&pm_deg
 let cmfb1_crossover_mhz = crossover1/1e6
 echo cmfb1_crossover_mhz = $&cmfb1_crossover_mhz
@@ -108,7 +112,7 @@ let loop_phase = 180/pi*cph(loop2)
 meas ac cmfb2_gain_db find loop_db at=10k
 meas ac crossover2 when loop_mag=1 fall=1
 meas ac phase2 find loop_phase at=crossover2
-let pm_deg = 180 + phase2
+let pm_deg = 180 - abs(phase2 - 360*floor(phase2/360 + 0.5))
 echo pm_deg = $&pm_deg
 let cmfb2_crossover_mhz = crossover2/1e6
 echo cmfb2_crossover_mhz = $&cmfb2_crossover_mhz

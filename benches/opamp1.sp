@@ -1,6 +1,7 @@
 op-amp 1 gain and integrator loop phase margin
 .include ../ip/integrator1.spice
 .include ../ip/integrator2.spice
+.include ../ip/dac.spice
 .include ../ip/bias.spice
 .include trim.inc
 
@@ -12,22 +13,23 @@ rsupply supply supply_r {rsupply}
 lsupply supply_r vdd {lsupply}
 vss vss 0 0
 
-* differential input around vcm
-vinp drive_p 0 dc {vcm} ac 0.5
-vinn drive_n 0 dc {vcm} ac 0.5 180
+* The dac is held at d = 1, so the inputs sit at full scale (vcm +/- vref) and their
+* current cancels the dac current at dc. Otherwise the servo would have to carry 10 uA.
+vinp drive_p 0 dc {vcm + vref} ac 0.5
+vinn drive_n 0 dc {vcm - vref} ac 0.5 180
 rinp drive_p inp {rsource}
 rinn drive_n inn {rsource}
 
-* stand-ins until the dac and bias blocks exist: vcmo behind 60 kohm, rref from 0.5 v
-* through 50 ohm, and 50 ff per side of dac output capacitance
-vcmo vcmo_drive 0 {1.2*vref}
-rcmo vcmo_drive vcmo 60k
+* dac, static code
+vd d_drive 0 {vdd}
+vdb db_drive 0 0
+rd d_drive d {rsource}
+rdb db_drive db {rsource}
 vref ref_drive 0 {vref}
-rref ref_drive rref {rsource}
-xdacp vgp vss cparasitic c=50f
-xdacn vgn vss cparasitic c=50f
+rref ref_drive vref {rsource}
 
 xbias ib1 ib2 ibq ibd vdd vss bias
+xdac d db vref rref vgp vgn vcmo ibd vdd vss dac
 
 xdut inp inn vgp vgn outp outn rref trim3 trim2 trim1 trim0 ib1 vcmo vdd vss integrator1
 xload outp outn out2p out2n trim3 trim2 trim1 trim0 ib2 vcmo vdd vss integrator2

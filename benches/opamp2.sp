@@ -1,5 +1,6 @@
 op-amp 2 integrator loop phase margin
 .include ../ip/integrator2.spice
+.include ../ip/dac.spice
 .include ../ip/bias.spice
 .include trim.inc
 
@@ -17,11 +18,21 @@ vinn drive_n 0 dc {vcm} ac 0.5 180
 rinp drive_p inp {rsource}
 rinn drive_n inn {rsource}
 
-* stand-ins until the dac and bias blocks exist: vcmo behind 60 kohm
-vcmo vcmo_drive 0 {1.2*vref}
-rcmo vcmo_drive vcmo 60k
+* dac for vcmo, static code. Its outputs and rref pin take the place of integrator1:
+* a vcm source through rsource on each output and 50 kohm from rref to vss.
+vd d_drive 0 {vdd}
+vdb db_drive 0 0
+rd d_drive d {rsource}
+rdb db_drive db {rsource}
+vref ref_drive 0 {vref}
+rref ref_drive vref {rsource}
+vdacout dac_drive 0 {vcm}
+rdacp dac_drive dacp {rsource}
+rdacn dac_drive dacn {rsource}
+rrefload rref 0 50.05k
 
 xbias ib1 ib2 ibq ibd vdd vss bias
+xdac d db vref rref dacp dacn vcmo ibd vdd vss dac
 
 xdut inp inn outp outn trim3 trim2 trim1 trim0 ib2 vcmo vdd vss integrator2
 xpreampp outp vss cparasitic c=30f

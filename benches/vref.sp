@@ -1,4 +1,10 @@
 dac reference loop gain and phase margin
+.include ../ip/dac.spice
+.include ../ip/integrator1.spice
+.include ../ip/bias.spice
+.include trim.inc
+
+* supply
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd_l {rsupply}
 lsupply vdd_l vdd {lsupply}
@@ -13,19 +19,29 @@ vdb db_source 0 0
 rd d_source d {rsource}
 rdb db_source db {rsource}
 
-* virtual grounds held at the common mode
-voutp outp 0 {vcm}
-voutn outn 0 {vcm}
+* The inputs sit at full scale, vcm +/- vref, because with d held at 1 that is
+* the only input the dac current balances. At vcm the 20 uA difference would
+* need 10 V across the servo and the first integrator rails.
+vinp vinp_source 0 {vcm + vref}
+vinn vinn_source 0 {vcm - vref}
+rinp vinp_source vinp {rsource}
+rinn vinn_source vinn {rsource}
 
 xbias ib1 ib2 ibq ibd vdd 0 bias
-xload1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload3 ibq ibq 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdut d db vref rref outp outn vcmo ibd vdd 0 dac
+xdut d db vref rref vgp vgn vcmo ibd vdd 0 dac
+xint1 vinp vinn vgp vgn int1p int1n rref trim3 trim2 trim1 trim0 ib1 vcmo vdd 0 integrator1
 
-* bench rref, 50 kOhm and the 50 Ohm segment, until integrator1 holds its own
-xrref rref rref_tap 0 rppd w=1u l=194.3u b=0
-xrref_segment rref_tap 0 0 rppd w=4u l=0.5u b=0
+* bench-only dc servo, 1e6 H with 1 Mohm from each integrator output to the virtual
+* ground it feeds back to, so the held dac current finds an operating point
+lservop int1p servop 1e6
+rservop servop vgn 1meg
+lservon int1n servon 1e6
+rservon servon vgp 1meg
+
+* rshunt gives the off trim plates a dc path, without it the operating point fails
+.options rshunt=1e11
 
 * The pass device and the op-amp input share the rref pin, so the loop is cut
 * numerically at the op-amp's inverting input: with unity feedback the loop
@@ -33,6 +49,7 @@ xrref_segment rref_tap 0 0 rppd w=4u l=0.5u b=0
 .ac dec 20 1 1g
 
 .control
+set num_threads=1
 run
 let loop = v(rref)/(v(vref) - v(rref))
 let loop_db = db(loop)

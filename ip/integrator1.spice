@@ -111,6 +111,8 @@ xccn zn outn cap_cmim w=23.04u l=23.04u
 * common-mode feedback
 xrsp outp cm vss rppd w=0.5u l=386u b=0                                                                                ; 200 kohm, narrow to keep its capacitance off the outputs
 xrsn outn cm vss rppd w=0.5u l=386u b=0
+xcsp outp cm cap_cmim w=8u l=8u                                                                                    ; 96 ff, cancels the pole of the 100 kohm midpoint near 40 mhz
+xcsn outn cm cap_cmim w=8u l=8u
 xme tailc ibias vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=8.04u pd=5.36u                                ; 20 ua
 xm9 cmc cm tailc vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=4.68u pd=4.68u                                 ; error pair at vcmo
 xm10 dump vcmo tailc vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=4.68u pd=4.68u

@@ -40,8 +40,8 @@ netlists unless the run says otherwise. Limits are the specification's.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | Run |
 |---|---|---|---|---|---|---|
-| convert_typical (density at 0.3 FS) | 0.63 to 0.67 | 0.694 (missed, before the defined-start fix) | | | | modulator, tt |
-| supply_current | at most 4.6 mA | 1.27 mA | | | | modulator, tt |
+| convert_typical (density at 0.3 FS) | 0.63 to 0.67 | 0.644 (0.646 corrected by int1's charge) | | | | modulator, tt |
+| supply_current | at most 4.6 mA | 1.33 mA | | | | modulator, tt |
 | quantizer_delay | at most 2 ns | 0.58 | 1.20 | 0.97 | 0.45 | quantizer |
 | retiming margin | printed | 2.45 ns | 3.54 ns | 2.10 ns | 1.71 ns | quantizer |
 | bias_startup (1, 10, 100 us ramps) | at most 2 us | 0, 0, 0 | 0.13, 0, 0 | 0.14, 0, 0 | 0.30, 0, 0 | startup |
@@ -100,8 +100,8 @@ common mode (vg_cm).
 | dac_edge | .tran deck | rise_ns, fall_ns, edge_skew_ps | none yet |
 
 The CI time of each bench and of the whole run is recorded here once CI has
-run on this configuration. The modulator bench took 8 min 7 s at tt on one
-core in the first run.
+run on this configuration. The modulator bench took about 8 min at tt on one
+core. doc/modulator_tt.png is the bitstream and integrator outputs of that run.
 
 The design review of the plan is in doc/design_review.rst and the design
 failures met so far are in doc/design_notes.rst.
