@@ -36,16 +36,18 @@ xload outp outn out2p out2n trim3 trim2 trim1 trim0 ib2 vcmo vdd vss integrator2
 xpreampp out2p vss cparasitic c=30f
 xpreampn out2n vss cparasitic c=30f
 
-* bench-only dc servo, 1e6 H with 1 Mohm from each output to the virtual ground it feeds
+* bench-only dc servo, 1e6 H with 20 kohm from each output to the virtual ground it feeds
 * back to. It is open above a few hertz, so it adds no common-mode path in the ac sweep.
+* It is kept at 20 kohm because the dac and input currents differ by up to 0.5 uA at
+* fast_hot, and a larger resistor turns that into a dc offset that rails integrator2.
 lservop outp servop 1e6
-rservop servop vgn 1meg
+rservop servop vgn 20k
 lservon outn servon 1e6
-rservon servon vgp 1meg
+rservon servon vgp 20k
 lservo2p out2p servo2p 1e6
-rservo2p servo2p xload.vgn 1meg
+rservo2p servo2p xload.vgn 20k
 lservo2n out2n servo2n 1e6
-rservo2n servo2n xload.vgp 1meg
+rservo2n servo2n xload.vgp 20k
 
 * loop break across the 50 ohm link from the cmfb diode node (cmc, low impedance)
 * to the load gates (cmg): a series voltage and a shunt current injection per op-amp

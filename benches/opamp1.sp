@@ -36,24 +36,30 @@ xload outp outn out2p out2n trim3 trim2 trim1 trim0 ib2 vcmo vdd vss integrator2
 xpreampp out2p vss cparasitic c=30f
 xpreampn out2n vss cparasitic c=30f
 
-* bench-only dc servo, 1e6 H with 1 Mohm from each output to the virtual ground it feeds
+* bench-only dc servo, 1e6 H with 20 kohm from each output to the virtual ground it feeds
 * back to. The resistor keeps the virtual grounds at vcm and rules out an operating point
 * with the outputs and virtual grounds together at vss and the input pair off.
+* It is kept at 20 kohm because the dac and input currents differ by up to 0.5 uA at
+* fast_hot, and a larger resistor turns that into a dc offset that rails integrator2.
 lservop outp servop 1e6
-rservop servop vgn 1meg
+rservop servop vgn 20k
 lservon outn servon 1e6
-rservon servon vgp 1meg
+rservon servon vgp 20k
 lservo2p out2p servo2p 1e6
-rservo2p servo2p xload.vgn 1meg
+rservo2p servo2p xload.vgn 20k
 lservo2n out2n servo2n 1e6
-rservo2n servo2n xload.vgp 1meg
+rservo2n servo2n xload.vgp 20k
 
 * differential current injection at the outputs, off in the first run
 iinjp 0 outp dc 0 ac 0
 iinjn 0 outn dc 0 ac 0
 
+* slow_cold finds no operating point without a start near the intended one and more
+* iterations
+.nodeset v(vgp)=0.6 v(vgn)=0.6 v(outp)=0.6 v(outn)=0.6 v(out2p)=0.6 v(out2n)=0.6
+
 * rshunt gives the off trim plates a dc path, without it the operating point fails
-.options rshunt=1e11
+.options rshunt=1e11 itl1=1000
 
 .control
 set num_threads=1

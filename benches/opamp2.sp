@@ -19,7 +19,8 @@ rinp drive_p inp {rsource}
 rinn drive_n inn {rsource}
 
 * dac for vcmo, static code. Its outputs and rref pin take the place of integrator1:
-* a vcm source through rsource on each output and 50 kohm from rref to vss.
+* a vcm source through rsource on each output and integrator1's rref string to vss,
+* so vcmo tracks the rppd corner as it does in the loop.
 vd d_drive 0 {vdd}
 vdb db_drive 0 0
 rd d_drive d {rsource}
@@ -29,7 +30,12 @@ rref ref_drive vref {rsource}
 vdacout dac_drive 0 {vcm}
 rdacp dac_drive dacp {rsource}
 rdacn dac_drive dacn {rsource}
-rrefload rref 0 50.05k
+xrref1 rref sr1 vss rppd w=1u l=38.64u b=0
+xrref2 sr1 sr2 vss rppd w=1u l=38.64u b=0
+xrref3 sr2 sr3 vss rppd w=1u l=38.64u b=0
+xrref4 sr3 sr4 vss rppd w=1u l=38.64u b=0
+xrref5 sr4 rs vss rppd w=1u l=38.64u b=0
+xrseg rs vss vss rppd w=4u l=0.5u b=0
 
 xbias ib1 ib2 ibq ibd vdd vss bias
 xdac d db vref rref dacp dacn vcmo ibd vdd vss dac
@@ -38,13 +44,13 @@ xdut inp inn outp outn trim3 trim2 trim1 trim0 ib2 vcmo vdd vss integrator2
 xpreampp outp vss cparasitic c=30f
 xpreampn outn vss cparasitic c=30f
 
-* bench-only dc servo, 1e6 H with 1 Mohm from each output to the virtual ground it feeds
+* bench-only dc servo, 1e6 H with 20 kohm from each output to the virtual ground it feeds
 * back to. The resistor keeps the virtual grounds at vcm and rules out an operating point
 * with the outputs and virtual grounds together at vss and the input pair off.
 lservop outp servop 1e6
-rservop servop xdut.vgn 1meg
+rservop servop xdut.vgn 20k
 lservon outn servon 1e6
-rservon servon xdut.vgp 1meg
+rservon servon xdut.vgp 20k
 
 * differential current injection at the outputs, off in the first run
 iinjp 0 outp dc 0 ac 0

@@ -33,7 +33,7 @@ lservo_p int1n vgp 1e9
 lservo_n int1p vgn 1e9
 
 .ac dec 10 1k 10meg
-.meas ac ripple_gain find vdb(int1p, int1n) at=100k
+.meas ac ripple_gain find vdb(int1p,int1n) at=100k
 .control
 op
 let vg_cm = (v(vgp) + v(vgn))/2
