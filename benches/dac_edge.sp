@@ -26,7 +26,9 @@ rdb db_source db {rsource}
 voutp outp 0 {vcm}
 voutn outn 0 {vcm}
 
-xdut d db vref rref outp outn vcmo ibd vdd 0 dac
+xdut d db vref rref outp outn vcmo ik0 ibd vdd 0 dac
+* the quantizer's k0 diode, a stand-in for the receiving block
+xk0load ik0 ik0 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * bench rref, 50 kOhm and the 50 Ohm segment
 xrref rref rref_tap 0 rppd w=1u l=194.3u b=0

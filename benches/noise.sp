@@ -22,7 +22,9 @@ rdb db_source db {rsource}
 
 xbias ib1 ib2 ibq ibd vdd 0 bias
 xint1 vinp vinn vgp vgn int1p int1n rref trim3 trim2 trim1 trim0 ib1 vcmo vdd 0 integrator1
-xdac d db vref rref vgp vgn vcmo ibd vdd 0 dac
+xdac d db vref rref vgp vgn vcmo ik0 ibd vdd 0 dac
+* the quantizer's k0 diode, a stand-in for the receiving block
+xk0load ik0 ik0 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xint2 int1p int1n int2p int2n trim3 trim2 trim1 trim0 ib2 vcmo vdd 0 integrator2
 xwire_q2p int2p 0 cparasitic c=30f
 xwire_q2n int2n 0 cparasitic c=30f

@@ -29,7 +29,9 @@ vref ref_drive 0 {vref}
 rref ref_drive vref {rsource}
 
 xbias ib1 ib2 ibq ibd vdd vss bias
-xdac d db vref rref vgp vgn vcmo ibd vdd vss dac
+xdac d db vref rref vgp vgn vcmo ik0 ibd vdd vss dac
+* the quantizer's k0 diode, a stand-in for the receiving block
+xk0load ik0 ik0 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 xdut inp inn vgp vgn outp outn rref trim3 trim2 trim1 trim0 ib1 vcmo vdd vss integrator1
 xload outp outn out2p out2n trim3 trim2 trim1 trim0 ib2 vcmo vdd vss integrator2

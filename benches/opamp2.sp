@@ -38,7 +38,9 @@ xrref5 sr4 rs vss rppd w=1u l=38.64u b=0
 xrseg rs vss vss rppd w=4u l=0.5u b=0
 
 xbias ib1 ib2 ibq ibd vdd vss bias
-xdac d db vref rref dacp dacn vcmo ibd vdd vss dac
+xdac d db vref rref dacp dacn vcmo ik0 ibd vdd vss dac
+* the quantizer's k0 diode, a stand-in for the receiving block
+xk0load ik0 ik0 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 xdut inp inn outp outn trim3 trim2 trim1 trim0 ib2 vcmo vdd vss integrator2
 xpreampp outp vss cparasitic c=30f

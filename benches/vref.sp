@@ -30,7 +30,9 @@ rinn vinn_source vinn {rsource}
 xbias ib1 ib2 ibq ibd vdd 0 bias
 xload2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload3 ibq ibq 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdut d db vref rref vgp vgn vcmo ibd vdd 0 dac
+xdut d db vref rref vgp vgn vcmo ik0 ibd vdd 0 dac
+* the quantizer's k0 diode, a stand-in for the receiving block
+xk0load ik0 ik0 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xint1 vinp vinn vgp vgn int1p int1n rref trim3 trim2 trim1 trim0 ib1 vcmo vdd 0 integrator1
 
 * bench-only dc servo, 1e6 H with 1 Mohm from each integrator output to the virtual

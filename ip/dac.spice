@@ -1,4 +1,4 @@
-.subckt dac d db vref rref outp outn vcmo ibias vdd vss
+.subckt dac d db vref rref outp outn vcmo ik0 ibias vdd vss
 
 * bias from ibias
 xb0 ibias ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                       ; 10 uA in, long for mirror match
@@ -68,9 +68,14 @@ xm2 vcmo vcp ma2 vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=
 xrm vcmo vss vss rppd w=1u l=233.3u b=0                                                                       ; 60 kohm, 0.6 v at 10 uA
 xcm vcmo vss cap_cmim w=30u l=30u                                                                             ; 1.35 pf, keeps ripple off vcmo
 
+* k0 current, a copy of the cell current for the quantizer's eld path
+xk1 ka pgc vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u                        ; 10 uA, copy of xc1
+xk2 ik0 vcp ka vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                          ; copy of xc2
+
 * wire loads
 xw1 outp vss cparasitic c=20f                                                                                 ; dac to vgp route
 xw2 outn vss cparasitic c=20f                                                                                 ; dac to vgn route
 xw3 rref vss cparasitic c=20f                                                                                 ; rref route to integrator1
 xw4 vcmo vss cparasitic c=30f                                                                                 ; vcmo route to both integrators
+xw5 ik0 vss cparasitic c=30f                                                                                  ; ik0 route to the quantizer
 .ends dac

@@ -1,8 +1,11 @@
-.subckt quantizer inp inn clk d db ibias vdd vss
+.subckt quantizer inp inn clk d db ibias ik0 vdd vss
 
 * bias
 xmbias ibias ibias vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; 10 uA diode, vdsat about 0.1 V
 xmtail tail ibias vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; 60 uA, 0.18 V across it at slow_cold
+
+* k0 reference, the eld path is not built yet
+xmk0 ik0 ik0 vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u             ; 10 uA diode, receives the dac's copy
 
 * preamplifier
 xmp1 pon inp tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u     ; 30 uA each, interdigitated with xmp2
