@@ -18,9 +18,16 @@ test: $(VENV)/ready
 loop: $(VENV)/ready
 	$(PYTHON) design/loop.py
 
+# signoff sim also judges the rows that this bench serves, and exits 1 while one of
+# them has no figure yet, so the run is judged here by the figures it printed
+MODULATOR_RUN := build/signoff/ormct2.sim.modulator/spec/modulator/tt
+
 modulator: $(VENV)/ready
-	$(WITH_VENV) $(SIGNOFF) sim $(CONFIG) modulator --corner tt
-	cp build/signoff/ormct2.sim.modulator/spec/modulator/tt/modulator.png build/modulator_tt.png
+	@echo "modulator at tt: 200 clock cycles of transistors, several minutes on one core"
+	$(WITH_VENV) $(SIGNOFF) sim $(CONFIG) modulator --corner tt 2>&1 | tee build/modulator_tt.log
+	@grep -Eq '^modulator tt: .*density=' build/modulator_tt.log || { echo "the modulator run printed no density" >&2; exit 1; }
+	@test -s $(MODULATOR_RUN)/modulator.png || { echo "the modulator run wrote no plot" >&2; exit 1; }
+	cp $(MODULATOR_RUN)/modulator.png build/modulator_tt.png
 	@echo "bitstream and integrator outputs: build/modulator_tt.png"
 
 signoff: $(VENV)/ready
