@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # benches run python3 from PATH, so the venv goes first
 WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: test modulator loop signoff clean
+.PHONY: test modulator loop signoff mismatch crossings clean
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -29,6 +29,22 @@ modulator: $(VENV)/ready
 	@test -s $(MODULATOR_RUN)/modulator.png || { echo "the modulator run wrote no plot" >&2; exit 1; }
 	cp $(MODULATOR_RUN)/modulator.png build/modulator_tt.png
 	@echo "bitstream and integrator outputs: build/modulator_tt.png"
+
+# 100 fixed seeds at tt and slow_hot of the blocks that set the test counts
+MISMATCH_RUN := $(SIGNOFF) sim benches/mismatch.toml offset dac_gain dac_edge --corner tt,slow_hot --samples 100 --out build/mismatch
+
+mismatch: $(VENV)/ready
+	$(WITH_VENV) $(MISMATCH_RUN)
+	$(PYTHON) benches/mismatch_summary.py build/mismatch/spec/values.csv 100 "$(MISMATCH_RUN)" > build/mismatch.rst
+	cp build/mismatch.rst doc/mismatch.rst
+
+# each block's shortest bench once at the crossings outside the four corners
+CROSSINGS := cold_fast_passives,hot_fast_low_supply,hot_fast_low_supply_slow_passives
+
+crossings: $(VENV)/ready
+	$(WITH_VENV) $(SIGNOFF) sim benches/crossings.toml opamp1 opamp2 cmfb vref quantizer startup --corner $(CROSSINGS) --samples 0 --out build/crossings
+	cp build/crossings/spec/table.md build/crossings_table.md
+	@echo "figures: build/crossings/spec/values.csv and build/crossings_table.md"
 
 signoff: $(VENV)/ready
 	$(WITH_VENV) $(SIGNOFF) run $(CONFIG)
