@@ -10,6 +10,8 @@ from dataclasses import dataclass
 import numpy as np
 from numpy.polynomial import polynomial as P
 
+import spectrum
+
 
 class LoopError(ValueError):
     pass
@@ -135,34 +137,79 @@ def components(c, rin=50e3, c1=2.5e-12, r2=100e3, c2=1e-12):
     return Components(rin, c1, r2, c2, rz, idac, rin + SOURCE_OHM, 1.2 * rin, trim_fixed, (unit, 2 * unit, 4 * unit, 8 * unit))
 
 
-def simulate(c, delay, amplitude, cycles=4096, k1=0.2, signal_periods=None, steps=50):
+def compensated(b, a, delay=0.0, order=None):
+    """k0 + sum c[k] (s Ts)^k / (s Ts)^N that matches L(z) = b/a at every sample for a delayed NRZ pulse.
+
+    The integrators match from n = 2 on. k0 is a direct path through the same delayed pulse, which is on at
+    n = 1 and has ended by n = 2, so it supplies exactly what the integrators leave short at n = 1.
+    Returns (k0, c).
+    """
+    c, error = impulse_invariant(b, a, delay, order)
+    return -error, c
+
+
+def loop_unit(values):
+    """Volts at the quantizer input (int2, differential) for one unit of the loop filter.
+
+    A full-scale DAC period puts Idac Ts/C1 on each side of int1 (k1 differential), and int2 gains
+    Ts/(R2 C2) of int1 in a period (k2), so c0 = 1 is k1 k2 volts.
+    """
+    k1 = 2 * values.idac * TS / values.c1
+    k2 = TS / (values.r2 * values.c2)
+    return k1 * k2
+
+
+def simulate(c, delay, amplitude, cycles=4096, k1=0.2, signal_periods=None, k0=0.0):
     """Behavioural loop with the CT filter and a delayed NRZ DAC: integrator states (differential volts) and bits.
 
     amplitude is in full scale (1 V differential), a sine of signal_periods clocks or a constant where that is None.
-    int1 gains k1 volts per period at full scale.
+    int1 gains k1 volts per period at full scale. Each period is integrated in closed form, in two parts split
+    at the delay. k0 is in loop units, a step of k0 k1 k2 volts at the quantizer input while a DAC pulse is on.
     """
+    if not 0 <= delay < 1:
+        raise LoopError(f"the excess loop delay is {delay:g} periods; the loop needs 0 <= delay < 1")
     c0, c1_coefficient = c
     # int2 gain per period so that the loop gain k1 k2 equals c0 at a unit quantizer gain
     k2 = 0.25
     gain_zero = c1_coefficient / c0 * k2
-    dt = 1.0 / steps
+    unit = k1 * k2
+
+    # input over each period: its integral and its double integral from the period's start
+    start = np.arange(cycles, dtype=float)
+    if signal_periods:
+        omega = 2 * math.pi / signal_periods
+        once = (np.cos(omega * start) - np.cos(omega * (start + 1))) / omega
+        twice = np.cos(omega * start) / omega - (np.sin(omega * (start + 1)) - np.sin(omega * start)) / omega**2
+        once, twice = amplitude * once, amplitude * twice
+    else:
+        once = np.full(cycles, float(amplitude))
+        twice = np.full(cycles, amplitude / 2)
+
+    # dac over a period: the old bit until the delay, the new one after
+    late = 1 - delay
     x1 = x2 = 0.0
     bit, pending = 1.0, 1.0
-    bits, x1_trace, x2_trace = [], [], []
+    bits = np.empty(cycles)
+    x1_trace = np.empty(cycles)
+    x2_trace = np.empty(cycles)
     for n in range(cycles):
-        for step in range(steps):
-            tau = n + step * dt
-            if step * dt >= delay:
-                bit = pending
-            u = amplitude * (math.sin(2 * math.pi * tau / signal_periods) if signal_periods else 1.0)
-            x1 += k1 * (u - bit) * dt
-            x2 += k2 * x1 * dt
-        y = x2 + gain_zero * x1
+        dac_once = bit * delay + pending * late
+        dac_twice = bit * (delay**2 / 2 + delay * late) + pending * late**2 / 2
+        x2 += k2 * x1 + k2 * k1 * (twice[n] - dac_twice)
+        x1 += k1 * (once[n] - dac_once)
+        bit = pending
+        y = x2 + gain_zero * x1 - k0 * unit * bit
         pending = 1.0 if y > 0 else -1.0
-        bits.append(pending)
-        x1_trace.append(x1)
-        x2_trace.append(y)
-    return np.array(bits), np.array(x1_trace), np.array(x2_trace)
+        bits[n] = pending
+        x1_trace[n] = x1
+        x2_trace[n] = y
+    return bits, x1_trace, x2_trace
+
+
+def sqnr_at(c, delay, k0, amplitude=0.5, cycles=2**16, signal_bin=131):
+    """SQNR of the behavioural loop for a coherent sine at signal_bin of a record of cycles clocks."""
+    bits, _, _ = simulate(c, delay, amplitude, cycles=cycles, signal_periods=cycles / signal_bin, k0=k0)
+    return spectrum.sqnr(bits, signal_hz=signal_bin * CLOCK_HZ / cycles, clock_hz=CLOCK_HZ).sqnr_db
 
 
 def main():
@@ -173,11 +220,13 @@ def main():
 
     b, a = ntf_loop_filter([1, -2, 1], [1])
     c_plain, _ = impulse_invariant(b, a, 0.0, order=2)
-    c, error = impulse_invariant(b, a, delay, order=2)
+    k0, c = compensated(b, a, delay, order=2)
     values = components(c)
     print(f"loop filter L(z) = ({b[1]:g} z^-1 {b[2]:+g} z^-2) / (1 - z^-1)^2")
     print(f"no delay: H(s) = ({c_plain[0]:.4f} + {c_plain[1]:.4f} s Ts) / (s Ts)^2")
-    print(f"delay {delay:.3f} Ts: H(s) = ({c[0]:.4f} + {c[1]:.4f} s Ts) / (s Ts)^2, error {error:+.4f} at n = 1")
+    print(f"delay {delay:.3f} Ts: H(s) = {k0:.4f} + ({c[0]:.4f} + {c[1]:.4f} s Ts) / (s Ts)^2")
+    unit = loop_unit(values)
+    print(f"k0 = {k0:.4f} units = {k0 * unit * 1e3:.2f} mV at the quantizer input (one unit is {unit * 1e3:.1f} mV)")
     print(f"Rin = {values.rin / 1e3:.1f} kOhm, C1 = {values.c1 * 1e12:.2f} pF, Ts/(Rin C1) = {TS / (values.rin * values.c1):.3f}")
     print(f"R2 = {values.r2 / 1e3:.1f} kOhm, C2 = {values.c2 * 1e12:.2f} pF, Ts/(R2 C2) = {TS / (values.r2 * values.c2):.3f}")
     print(f"Rz = {values.rz / 1e3:.2f} kOhm (Rz C2 = {values.rz * values.c2 / TS:.3f} Ts)")
@@ -185,8 +234,12 @@ def main():
     for name, nominal in (("C1", values.c1), ("C2", values.c2)):
         units = ", ".join(f"{nominal * unit * 1e15:.1f}" for unit in values.trim_units)
         print(f"{name} trim: fixed {nominal * values.trim_fixed * 1e15:.1f} fF, units {units} fF, code 7 gives {values.trimmed(nominal, 7) * 1e12:.4f} pF")
-    bits, x1, x2 = simulate(c, delay, 0.5, signal_periods=97.3)
+    bits, x1, x2 = simulate(c, delay, 0.5, signal_periods=97.3, k0=k0)
     print(f"at -6 dBFS: int1 within {np.max(np.abs(x1)):.3f} V, int2 within {np.max(np.abs(x2)):.3f} V differential (behavioural)")
+
+    # behavioural sqnr, 2^16 clocks
+    print(f"sqnr_db = {sqnr_at(c, delay, k0):.2f} at -6 dBFS with k0")
+    print(f"sqnr_db = {sqnr_at(c, delay, 0.0):.2f} at -6 dBFS without k0")
 
 
 if __name__ == "__main__":

@@ -104,3 +104,49 @@ def test_behavioural_loop_tracks_a_dc_input():
     bits, x1, _ = loop.simulate(c, 0.14, 0.3, cycles=400)
     assert np.mean(bits[-320:] > 0) == pytest.approx(0.65, abs=0.01)
     assert np.max(np.abs(x1)) < 0.45
+
+
+def test_no_delay_needs_no_k0():
+    k0, c = loop.compensated([0, 2, -1], [1, -2, 1], 0.0, order=2)
+    assert k0 == pytest.approx(0.0, abs=1e-9)
+    assert c == pytest.approx([1.0, 1.5], abs=1e-9)
+
+
+@pytest.mark.parametrize("delay", [0.05, 0.14, 0.2, 0.35])
+def test_k0_and_zero_for_a_delay(delay):
+    k0, c = loop.compensated([0, 2, -1], [1, -2, 1], delay, order=2)
+    assert c == pytest.approx([1.0, 1.5 + delay], abs=1e-9)
+    assert k0 == pytest.approx(2 - (1 - delay) ** 2 / 2 - (1.5 + delay) * (1 - delay), abs=1e-9)
+
+
+def test_k0_at_the_loop_delay():
+    k0, _ = loop.compensated([0, 2, -1], [1, -2, 1], 0.14, order=2)
+    assert k0 == pytest.approx(0.2198, abs=1e-4)
+
+
+def test_k0_against_convolution():
+    # the direct path is the delayed pulse itself, so it adds k0 at n = 1 and nothing after
+    delay = 0.14
+    k0, c = loop.compensated([0, 2, -1], [1, -2, 1], delay, order=2)
+    samples = np.arange(1, 8)
+    direct = convolved(c, delay, samples) + k0 * ((samples > delay) & (samples < 1 + delay))
+    wanted = loop.impulse_response([0, 2, -1], [1, -2, 1], 8)[1:]
+    assert direct == pytest.approx(wanted, abs=2e-3)
+    # a k0 of the wrong sign, doubled, or with its pulse a period late misses the first sample
+    for wrong in (-k0, 2 * k0):
+        assert abs(convolved(c, delay, [1])[0] + wrong - wanted[0]) > 0.1
+    late = convolved(c, delay, samples) + k0 * ((samples > 1 + delay) & (samples < 2 + delay))
+    assert np.max(np.abs(late - wanted)) > 0.1
+
+
+def test_loop_unit_from_the_components():
+    _, c = loop.compensated([0, 2, -1], [1, -2, 1], 0.14, order=2)
+    assert loop.loop_unit(loop.components(c)) == pytest.approx(0.05, rel=1e-9)
+    assert loop.loop_unit(loop.components(c, c1=5e-12)) == pytest.approx(0.025, rel=1e-9)
+
+
+def test_sqnr_with_and_without_k0():
+    k0, c = loop.compensated([0, 2, -1], [1, -2, 1], 0.14, order=2)
+    assert loop.sqnr_at(c, 0.14, k0) > 63.0
+    assert loop.sqnr_at(c, 0.14, 0.0) < loop.sqnr_at(c, 0.14, k0) - 2.0
+    assert loop.sqnr_at(c, 0.14, -k0) < loop.sqnr_at(c, 0.14, k0) - 2.0
