@@ -2,18 +2,38 @@
 
 * bias
 xmbias ibias ibias vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; 10 uA diode, vdsat about 0.1 V
-xmtail tail ibias vss vss sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; 60 uA, 0.18 V across it at slow_cold
+xmtail1 tailp ibias vss vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; 30 uA, 0.18 V across it at slow_cold
+xmtail2 tailn ibias vss vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; matched to xmtail1
 
-* k0 reference, the eld path is not built yet
-xmk0 ik0 ik0 vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u             ; 10 uA diode, receives the dac's copy
-
-* preamplifier
-xmp1 pon inp tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u     ; 30 uA each, interdigitated with xmp2
-xmp2 pop inn tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u     ; matched to xmp1
+* preamplifier, degenerated so that k0 is a resistor ratio times vref
+xmp1 pon inp tailp vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.04u pd=21.52u    ; 30 uA each near weak inversion, 1/gm about a third of k0's resistance
+xmp2 pop inn tailn vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.04u pd=21.52u    ; matched to xmp1, interdigitated
+xrdeg tailp tailn vss rppd w=0.5u l=13.5u b=0                                                ; 7 kOhm, sets k0 with ik0/5, gain about 1.4
 xrp1 vdd pon vss rppd w=0.5u l=15u b=0                                                       ; 8 kOhm, 0.25 V drop keeps the latch input near 0.8 V at 1.08 V
 xrp2 vdd pop vss rppd w=0.5u l=15u b=0                                                       ; matched to xrp1
 xwp1 pon vss cparasitic c=2f
 xwp2 pop vss cparasitic c=2f
+xwt1 tailp vss cparasitic c=2f
+xwt2 tailn vss cparasitic c=2f
+
+* k0 cell
+* the retimed d draws ik0/5 from pop and db from pon, which the latch takes as the
+* input moved against d by k0 = (ik0/5) (rdeg/2 + 1/gm), 0.22 of the 50 mV loop unit
+xmk0a ik0 ik0 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; 10 uA diode in five units, long for a low output conductance
+xmk0b ik0 ik0 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmk0c ik0 ik0 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmk0d ik0 ik0 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmk0e ik0 ik0 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmk0s k0s ik0 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; one unit, 2 uA; its vds exceeds the diode's by 0.3 V
+xmk0p pop d k0s vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; small, little d kick on the loads
+xmk0n pon db k0s vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; matched to xmk0p
+
+* dummy k0 switches, so that pop and pon carry the same switch capacitance in either d state.
+* Without them the latch kickback, about 0.12 V common mode, became a d-dependent input
+* offset of about 1 mV.
+xmk0pd pon d k0d vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; as xmk0p, carries no current
+xmk0nd pop db k0d vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmk0dd k0d vss vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; off copy of xmk0s, same capacitance on k0d
 
 * clock buffer
 xmc1n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; small load on the 50 Ohm clock line
