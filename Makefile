@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # benches run python3 from PATH, so the venv goes first
 WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: test modulator loop signoff mismatch crossings clean
+.PHONY: test modulator loop layout signoff mismatch crossings clean
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -17,6 +17,16 @@ test: $(VENV)/ready
 
 loop: $(VENV)/ready
 	$(PYTHON) design/loop.py
+
+# drawn blocks, from the kit's pcells; the gds stays in build/
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN := $(wildcard layout/integrator1.py layout/quantizer.py)
+
+layout: $(patsubst layout/%.py,build/gds/%.gds,$(DRAWN))
+
+build/gds/%.gds: layout/%.py $(wildcard layout/draw.py)
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@
 
 # signoff sim also judges the rows that this bench serves, and exits 1 while one of
 # them has no figure yet, so the run is judged here by the figures it printed
