@@ -30,9 +30,15 @@ xdut d db vref rref outp outn vcmo ik0 ibd vdd 0 dac
 * the quantizer's k0 diode, a stand-in for the receiving block
 xk0load ik0 ik0 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* bench rref, 50 kOhm and the 50 Ohm segment
-xrref rref rref_tap 0 rppd w=1u l=194.3u b=0
-xrref_segment rref_tap 0 0 rppd w=4u l=0.5u b=0
+* bench rref, four 50 kOhm strings each with its 50 Ohm segment, as in integrator1
+xrref_a rref rref_tap_a 0 rppd w=1u l=194.3u b=0
+xrref_segment_a rref_tap_a 0 0 rppd w=4u l=0.5u b=0
+xrref_b rref rref_tap_b 0 rppd w=1u l=194.3u b=0
+xrref_segment_b rref_tap_b 0 0 rppd w=4u l=0.5u b=0
+xrref_c rref rref_tap_c 0 rppd w=1u l=194.3u b=0
+xrref_segment_c rref_tap_c 0 0 rppd w=4u l=0.5u b=0
+xrref_d rref rref_tap_d 0 rppd w=1u l=194.3u b=0
+xrref_segment_d rref_tap_d 0 0 rppd w=4u l=0.5u b=0
 
 .tran 5p {4*period}
 .save v(d) i(voutp) i(voutn) i(vsupply)

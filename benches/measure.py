@@ -125,20 +125,58 @@ def average(time, value, start, stop):
     return float(np.sum((levels[1:] + levels[:-1]) * np.diff(grid)) / 2 / (stop - start))
 
 
-def noise_contributors(text, count=5):
-    """The largest devices in an ngspice noise summary ('inoise_total_DEVICE = value' lines), largest first."""
-    found = {}
+def noise_referred(text):
+    """Input-referred noise of each device in an ngspice noise2 listing ('NAME = value' lines).
+
+    Returns (inoise_total, {device: volts}). A device total is an inoise_total_DEVICE entry that
+    is not a component (DEVICE_suffix) of another entry. Whether those totals are referred to the
+    input or to the output differs between ngspice builds, so their root-sum-square decides it: it
+    must match inoise_total or onoise_total within 1 %, and output-referred values are scaled by
+    inoise_total/onoise_total.
+    """
+    values = {}
     for line in text.splitlines():
-        words = line.split("=")
-        if len(words) != 2:
+        if "=" not in line:
             continue
-        name, value = words[0].strip(), words[1].strip()
-        if not name.startswith("inoise_total_") or name.endswith(("_1overf", "_thermal", "_shot")):
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if not name.startswith(("inoise_total", "onoise_total")):
             continue
         try:
-            found[name[len("inoise_total_"):]] = float(value)
+            number = float(value)
         except ValueError:
             raise MeasureError(f"not a number: {line.strip()!r}") from None
-    if not found:
-        raise MeasureError("no device contributions in the noise summary")
-    return sorted(found.items(), key=lambda item: -item[1])[:count]
+        if not math.isfinite(number) or number < 0:
+            raise MeasureError(f"not a noise voltage: {line.strip()!r}")
+        values[name] = number
+    for name in ("inoise_total", "onoise_total"):
+        if not values.get(name):
+            raise MeasureError(f"{name} is missing or zero")
+    prefix = "inoise_total_"
+    entries = {name[len(prefix):]: volts for name, volts in values.items() if name.startswith(prefix)}
+    devices = {name: volts for name, volts in entries.items()
+               if not any(name.startswith(other + "_") for other in entries if other != name)}
+    if not devices:
+        raise MeasureError("no device contributions in the noise listing")
+    total_in, total_out = values["inoise_total"], values["onoise_total"]
+    rss = math.sqrt(sum(volts**2 for volts in devices.values()))
+    if abs(rss / total_out - 1) < 0.01:
+        scale = total_in / total_out
+    elif abs(rss / total_in - 1) < 0.01:
+        scale = 1.0
+    else:
+        raise MeasureError(f"device contributions add up to {rss:.4g} V, neither inoise_total "
+                           f"{total_in:.4g} nor onoise_total {total_out:.4g}")
+    referred = {}
+    for name, volts in devices.items():
+        words = name.split(".")
+        short = ".".join(words[1:-1]) if len(words) > 2 else name
+        referred[short] = referred.get(short, 0.0) + (volts * scale) ** 2
+    return total_in, {name: math.sqrt(power) for name, power in referred.items()}
+
+
+def noise_contributors(text, count=5):
+    """The largest input-referred contributors, largest first, as (device, volts, share of the total power)."""
+    total, referred = noise_referred(text)
+    ranked = sorted(referred.items(), key=lambda item: -item[1])[:count]
+    return [(name, volts, (volts / total) ** 2) for name, volts in ranked]

@@ -4,9 +4,10 @@ vsupply vdd_source 0 dc {vdd}
 rsupply vdd_source vdd_l {rsupply}
 lsupply vdd_l vdd {lsupply}
 
-* the input source is the noise reference, so the estimate is referred to the differential input
-vinp vinp_source 0 {vcm} ac 1
-vinn vinn_source 0 {vcm}
+* The input source is the noise reference, so the estimate is referred to the differential input.
+* The inputs sit at full scale against the held dac, so the op-amp carries no dc current.
+vinp vinp_source 0 {vcm + vref} ac 1
+vinn vinn_source 0 {vcm - vref}
 rinp vinp_source vinp {rsource}
 rinn vinn_source vinn {rsource}
 vref vref_source 0 {vref}

@@ -1,12 +1,11 @@
-first integrator rejection of supply ripple at 100 kHz, with dac and bias
-* supply carries the ac stimulus
+first integrator rejection of supply ripple at 100 kHz, with dac and bias, in both held dac states
 vsupply vdd_source 0 dc {vdd} ac 1
 rsupply vdd_source vdd_l {rsupply}
 lsupply vdd_l vdd {lsupply}
 
-* quiet inputs and reference from 50 Ohm drivers
-vinp vinp_source 0 {vcm}
-vinn vinn_source 0 {vcm}
+* inputs at full scale against the held dac, so the op-amp carries no dc current
+vinp vinp_source 0 {vcm + vref}
+vinn vinn_source 0 {vcm - vref}
 rinp vinp_source vinp {rsource}
 rinn vinn_source vinn {rsource}
 vref vref_source 0 {vref}
@@ -34,13 +33,43 @@ xwire_q2n int2n 0 cparasitic c=30f
 lservo_p int1n vgp 1e9
 lservo_n int1p vgn 1e9
 
-.ac dec 10 1k 10meg
-.meas ac ripple_gain find vdb(int1p,int1n) at=100k
+.csparam vdd_value = {vdd}
+.csparam vin_high = {vcm + vref}
+.csparam vin_low = {vcm - vref}
+
 .control
+set num_threads=1
+save int1p int1n vgp vgn
+
+* d held high
 op
-let vg_cm = (v(vgp) + v(vgn))/2
-print vg_cm
-run
-let psrr_db = -ripple_gain
-print psrr_db
+let vg_cm_high = (v(vgp) + v(vgn))/2
+echo vg_cm_high = $&vg_cm_high
+ac dec 10 1k 10meg
+let ripple = db(v(int1p) - v(int1n))
+meas ac ripple_high find ripple at=100k
+set high_plot = $curplot
+
+* d held low, inputs swapped
+alter vd dc = 0
+alter vdb dc = $&vdd_value
+alter vinp dc = $&vin_low
+alter vinn dc = $&vin_high
+op
+let vg_cm_low = (v(vgp) + v(vgn))/2
+echo vg_cm_low = $&vg_cm_low
+ac dec 10 1k 10meg
+let ripple = db(v(int1p) - v(int1n))
+meas ac ripple_low find ripple at=100k
+
+let psrr_high_db = -{$high_plot}.ripple_high
+let psrr_low_db = -ripple_low
+let psrr_db = psrr_high_db
+if psrr_low_db < psrr_high_db
+  let psrr_db = psrr_low_db
+end
+echo psrr_high_db = $&psrr_high_db
+echo psrr_low_db = $&psrr_low_db
+echo psrr_db = $&psrr_db
 .endc
+.end

@@ -55,7 +55,8 @@ set num_threads=1
 run
 let loop = v(rref)/(v(vref) - v(rref))
 let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
+* phase taken from its low-frequency value, because cph may start a turn away
+let loop_phase = 180/pi*(cph(loop) - cph(loop)[0])
 meas ac crossover when loop_db=0 fall=1
 meas ac crossover_phase find loop_phase at=crossover
 let pm_deg = 180 + crossover_phase

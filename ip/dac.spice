@@ -1,81 +1,99 @@
 .subckt dac d db vref rref outp outn vcmo ik0 ibias vdd vss
 
 * bias from ibias
-xb0 ibias ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                       ; 10 uA in, long for mirror match
-xb1 vcp ibias vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                         ; 5 uA into the vcp diode
-xb2 vcp vcp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                           ; sets vcp, the cascode gate and pmos mirror master
-xb3 vbn vcp vdd vdd sg13_lv_pmos w=1u l=5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                           ; 1 uA for the op-amp cascode bias
-xb4 vbn vbn tail vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; vbn 0.13 to 0.25 v above tail, input pair keeps vds
-xb5 vcn vcp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                           ; 5 uA for vcn
-xb6 vcn vcn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                           ; vcn, n cascode gate
-xb7 vtn vcp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                           ; 5 uA for the tail diode
-xb8 vtn vtn vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u                         ; weak inversion diode, tail vdsat under 0.1 v
-xcb vcp vdd cap_cmim w=20u l=20u                                                                              ; 0.6 pf, vcp follows vdd ripple
+xb0 ibias ibias vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                               ; 10 uA in
+xb1 vcp ibias vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                ; 1 uA, starts the cascode bias
+xb5 vcp ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                    ; 10 uA from the n master, so every bias tracks the cells
+xb2 vcp vcp vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u                                    ; vcp, leaves 0.26 v on the p units under their switches at slow_hot
+xb3 vcn vcp vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                  ; starts the vcn stack
+xb9 pv pg vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; 10 uA into the vcn stack, held against vdd by the loop
+xb10 vcn vcp pv vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                 ; copy of the p switch
+xb8 vcn vcn nb vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                  ; n switch copy as diode
+xb4 nb nb vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; n unit as diode, so the n units see their own vgs as vds
+xb6 vtn vcp vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u                                    ; copy of xb2 into the tail diode
+xb7 vtn vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                  ; tail diode, wide for a low vdsat
+xcbp vcp vdd cap_cmim w=38.3u l=38.3u                                                                                    ; holds vcp on vdd through ripple and switch charge
+xcbn vcn vss cap_cmim w=38.3u l=38.3u                                                                                    ; holds vcn through switch charge
 
-* reference op-amp
-xa0 tail vtn vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; 0.9 uA at tt, saturated at 0.24 v tail (slow_cold)
-xa7 tail vtn vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; second tail half
-xa1 da rref tail vss sg13_lv_nmos w=40u l=8u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                        ; weak inversion, large area for offset, gm/Id 30
-xa2 db2 vref tail vss sg13_lv_nmos w=40u l=8u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                       ; matched to xa1
-xa3 ma vbn da vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                            ; 0.13 v vds left at slow_hot
-xa4 pg vbn db2 vss sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                           ; matched to xa3
-xa5 ma ma vdd vdd sg13_lv_pmos w=24u l=4u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u                          ; vsg under 0.45 v leaves the cascode room at slow_hot
-xa6 pg ma vdd vdd sg13_lv_pmos w=24u l=4u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u                          ; matched to xa5
-xcc pg vdd cap_cmim w=100u l=100u                                                                             ; 15 pf dominant pole, pm 54 deg at fast_hot
+* reference op-amp, symmetric ota
+xa0 tail vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; tail half, copy of xb7
+xa9 tail vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; tail half
+xa1 x1 rref tail vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; weak inversion pair, gm near 170 us
+xa2 x2 vref tail vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; matched to xa1
+xa3 x1c x1 vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                    ; diode through its cascode, same vds as xa5
+xa13 x1 vcp x1c vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                  ; cascode
+xa4 x2c x2 vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                    ; matched to xa3
+xa14 x2 vcp x2c vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                  ; cascode
+xa5 ou x1 vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                     ; 1:1 copy of xa3 into pg
+xa6 pg vcp ou vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; cascode for gain, stacked like a p cell
+xa7 nmc x2 vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                    ; 1:1 copy of xa4 into the nmos mirror
+xa15 nm vcp nmc vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                  ; cascode
+xa8 nm1 nm1 vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                   ; mirror input, same vgs as an n unit
+xa10 nm vcn nm1 vss sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                  ; cascode
+xa11 on nm1 vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                   ; mirror output, vds equal to xa8 through vcn
+xa12 pg vcn on vss sg13_lv_nmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                   ; cascode for gain
+xcc pg vdd cap_cmim w=115u l=115u                                                                                        ; dominant pole, referred to vdd so that pg follows the ripple
 
-* pass device and replica switch
-xp1 pa pg vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u                        ; 10 uA at gm/Id 22, pass gain 21 dB
-xp2 pr vcp pa vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                           ; cascode, copy of the cell cascode
-xp3 rref vss pr vdd sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; copy of the p switch, always on
+* replica of the cells at four times their current
+xr1 pr pg vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; p unit, strong inversion for low gm/i
+xr2 pr pg vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; p unit
+xr3 pr pg vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; p unit
+xr4 pr pg vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; p unit
+xs1 rref vcp pr vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                 ; replica switch, always on
+xs2 rref vcp pr vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                 ; replica switch
+xs3 rref vcp pr vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                 ; replica switch
+xs4 rref vcp pr vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                 ; replica switch
 
-* gate filters
-xfp pg pgc vss rppd w=0.5u l=2080u b=0                                                                        ; 1.08 Mohm, 10 kHz with xcfp
-xcfp pgc vdd cap_cmim w=100u l=100u                                                                           ; 15 pf to vdd, holds vsg against ripple
-xn1 na pg vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u                        ; copy of xp1
-xn2 nd vcp na vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                           ; copy of xp2
-xn3 nd vcn nx vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                            ; cascode keeps xn4 at the cell vds
-xn4 nx nd vss vss sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                            ; diode, copy of xc5
-xfn nd ngc vss rppd w=0.5u l=2080u b=0                                                                        ; 1.08 Mohm, 10 kHz with xcfn
-xcfn ngc vss cap_cmim w=100u l=100u                                                                           ; 15 pf to vss
+* n mirror master, fed by four p units
+xq1 pq pg vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; p unit
+xq2 pq pg vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; p unit
+xq3 pq pg vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; p unit
+xq4 pq pg vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; p unit
+xt1 ng vcp pq vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                   ; copy of the p switch
+xt2 ng vcp pq vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                   ; copy of the p switch
+xt3 ng vcp pq vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                   ; copy of the p switch
+xt4 ng vcp pq vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                   ; copy of the p switch
+xn1 ng ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; n unit as diode, vds equal to the cell's through vcn
+xn2 ng ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; n unit
+xn3 ng ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; n unit
+xn4 ng ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; n unit
 
 * p cell
-xc1 pc pgc vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u                       ; 10 uA, copy of xp1
-xc2 ps vcp pc vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                           ; copy of xp2, 0.07 v vds at slow_hot
-xc3 outp gpp ps vdd sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; 0.12 v drop at 10 uA
-xc4 outn gpn ps vdd sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; matched to xc3
+xc1 ps pg vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; 10 uA, a quarter of the replica
+xc3 outp gpp ps vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                 ; saturated when on, cascodes xc1
+xc4 outn gpn ps vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                 ; matched to xc3
 
 * n cell
-xc5 nc ngc vss vss sg13_lv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                           ; 10 uA, long for mirror match
-xc6 ns vcn nc vss sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                            ; cascode
-xc7 outp gnp ns vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; small, low gate feedthrough
-xc8 outn gnn ns vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; matched to xc7
+xc5 ns ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; 10 uA, a quarter of the n master
+xc7 outp gnp ns vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                 ; saturated when on, cascodes xc5
+xc8 outn gnn ns vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                 ; matched to xc7
 
-* p switch drivers, fast fall
-xd1 gpn d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                          ; fast fall, p pair crosses low
-xd2 gpn d vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; weak pull-up
-xd3 gpp db vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                         ; fast fall, p pair crosses low
-xd4 gpp db vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                        ; weak pull-up
+* p switch drivers, between vdd and vcp
+xd1 gpn d vcp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                                   ; fast fall, p pair crosses low
+xd2 gpn d vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                  ; weak pull-up
+xd3 gpp db vcp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                                  ; fast fall, p pair crosses low
+xd4 gpp db vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                 ; weak pull-up
 
-* n switch drivers, fast rise
-xd5 gnp db vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                        ; weak pull-down
-xd6 gnp db vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                         ; fast rise, n pair crosses high
-xd7 gnn d vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                         ; weak pull-down
-xd8 gnn d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                          ; fast rise, n pair crosses high
+* n switch drivers, between vss and vcn
+xd5 gnp db vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                 ; weak pull-down
+xd6 gnp db vcn vcn sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                                  ; fast rise, n pair crosses high
+xd7 gnn d vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                  ; weak pull-down
+xd8 gnn d vcn vcn sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                                   ; fast rise, n pair crosses high
 
 * vcmo
-xm1 ma2 pgc vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u                      ; 10 uA copy of xp1
-xm2 vcmo vcp ma2 vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                        ; copy of xp2
-xrm vcmo vss vss rppd w=1u l=233.3u b=0                                                                       ; 60 kohm, 0.6 v at 10 uA
-xcm vcmo vss cap_cmim w=30u l=30u                                                                             ; 1.35 pf, keeps ripple off vcmo
+xm1 pm pg vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; 10 uA, p unit
+xm2 vcmo vcp pm vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                 ; copy of the p switch
+xrm vcmo vss vss rppd w=1u l=233.3u b=0                                                                                  ; 60 kohm, 0.6 v at 10 uA
+xcm vcmo vss cap_cmim w=30u l=30u                                                                                        ; 1.35 pf, keeps ripple off vcmo
 
-* k0 current, a copy of the cell current for the quantizer's eld path
-xk1 ka pgc vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u                        ; 10 uA, copy of xc1
-xk2 ik0 vcp ka vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                          ; copy of xc2
+* k0 current for the quantizer
+xk1 pk pg vdd vdd sg13_lv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; 10 uA, p unit
+xk2 ik0 vcp pk vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                  ; copy of the p switch
 
 * wire loads
-xw1 outp vss cparasitic c=20f                                                                                 ; dac to vgp route
-xw2 outn vss cparasitic c=20f                                                                                 ; dac to vgn route
-xw3 rref vss cparasitic c=20f                                                                                 ; rref route to integrator1
-xw4 vcmo vss cparasitic c=30f                                                                                 ; vcmo route to both integrators
-xw5 ik0 vss cparasitic c=30f                                                                                  ; ik0 route to the quantizer
+xw1 outp vss cparasitic c=20f                                                                                            ; dac to vgp route
+xw2 outn vss cparasitic c=20f                                                                                            ; dac to vgn route
+xw3 rref vss cparasitic c=20f                                                                                            ; rref route to integrator1
+xw4 vcmo vss cparasitic c=30f                                                                                            ; vcmo route to both integrators
+xw5 ik0 vss cparasitic c=30f                                                                                             ; ik0 route to the quantizer
 .ends dac

@@ -13,12 +13,30 @@ xrinn4 sn3 sn4 vss rppd w=1u l=38.64u b=0
 xrinn5 sn4 vgn vss rppd w=1u l=38.64u b=0
 
 * reference resistor
-xrref1 rref sr1 vss rppd w=1u l=38.64u b=0
-xrref2 sr1 sr2 vss rppd w=1u l=38.64u b=0
-xrref3 sr2 sr3 vss rppd w=1u l=38.64u b=0
-xrref4 sr3 sr4 vss rppd w=1u l=38.64u b=0
-xrref5 sr4 rs vss rppd w=1u l=38.64u b=0
-xrseg rs vss vss rppd w=4u l=0.5u b=0                ; 50 ohm with contacts, equals the driver's source resistance
+xrrefa1 rref sra1 vss rppd w=1u l=38.64u b=0
+xrrefa2 sra1 sra2 vss rppd w=1u l=38.64u b=0
+xrrefa3 sra2 sra3 vss rppd w=1u l=38.64u b=0
+xrrefa4 sra3 sra4 vss rppd w=1u l=38.64u b=0
+xrrefa5 sra4 rsa vss rppd w=1u l=38.64u b=0
+xrsega rsa vss vss rppd w=4u l=0.5u b=0                ; 50 ohm with contacts, so the four strings carry a quarter of the driver's source resistance
+xrrefb1 rref srb1 vss rppd w=1u l=38.64u b=0
+xrrefb2 srb1 srb2 vss rppd w=1u l=38.64u b=0
+xrrefb3 srb2 srb3 vss rppd w=1u l=38.64u b=0
+xrrefb4 srb3 srb4 vss rppd w=1u l=38.64u b=0
+xrrefb5 srb4 rsb vss rppd w=1u l=38.64u b=0
+xrsegb rsb vss vss rppd w=4u l=0.5u b=0
+xrrefc1 rref src1 vss rppd w=1u l=38.64u b=0
+xrrefc2 src1 src2 vss rppd w=1u l=38.64u b=0
+xrrefc3 src2 src3 vss rppd w=1u l=38.64u b=0
+xrrefc4 src3 src4 vss rppd w=1u l=38.64u b=0
+xrrefc5 src4 rsc vss rppd w=1u l=38.64u b=0
+xrsegc rsc vss vss rppd w=4u l=0.5u b=0
+xrrefd1 rref srd1 vss rppd w=1u l=38.64u b=0
+xrrefd2 srd1 srd2 vss rppd w=1u l=38.64u b=0
+xrrefd3 srd2 srd3 vss rppd w=1u l=38.64u b=0
+xrrefd4 srd3 srd4 vss rppd w=1u l=38.64u b=0
+xrrefd5 srd4 rsd vss rppd w=1u l=38.64u b=0
+xrsegd rsd vss vss rppd w=4u l=0.5u b=0
 
 * integrating capacitors
 xcp vgp outn trim3 trim2 trim1 trim0 trim3b trim2b trim1b trim0b vdd vss integrator1_trim

@@ -121,24 +121,45 @@ def test_read_columns(tmp_path):
         measure.read_columns(empty)
 
 
-SUMMARY = """inoise_total = 3.6e-06
-inoise_total_xa.r1 = 1.0e-06
-inoise_total_xa.r1_thermal = 1.0e-06
-inoise_total_xb.m2 = 3.0e-06
-inoise_total_xb.m2_1overf = 2.0e-06
-inoise_total_xc.r9 = 2.0e-06
-onoise_total_xb.m2 = 9.0e-06
-"""
+def noise_listing(first, second, gain):
+    """A noise2 listing of two devices with the given input-referred noise, listed gain times larger."""
+    total = math.hypot(first, second)
+    return (f"inoise_total = {total:.6e}\n"
+            f"onoise_total = {total * gain:.6e}\n"
+            f"inoise_total_n.xdac.xc1.nsg13_lv_pmos = {first * gain:.6e}\n"
+            f"inoise_total_n.xdac.xc1.nsg13_lv_pmos_flicker = {first * gain:.6e}\n"
+            f"inoise_total_n.xdac.xc1.nsg13_lv_pmos_idid = {first * gain * 99:.6e}\n"
+            f"inoise_total_n.xint1.xrinp1.nr1 = {second * gain:.6e}\n"
+            f"inoise_total_n.xint1.xrinp1.nr1_body thermal noise = {second * gain * 50:.6e}\n"
+            f"onoise_total_n.xint1.xrinp1.nr1 = {second * gain:.6e}\n")
 
 
-def test_noise_contributors_in_order():
-    assert measure.noise_contributors(SUMMARY) == [("xb.m2", 3e-6), ("xc.r9", 2e-6), ("xa.r1", 1e-6)]
-    swapped = SUMMARY.replace("3.0e-06\ninoise_total_xb.m2_1", "0.5e-06\ninoise_total_xb.m2_1")
-    assert measure.noise_contributors(swapped, 2) == [("xc.r9", 2e-6), ("xa.r1", 1e-6)]
+def test_noise_contributors_output_referred_in_both_orders():
+    ranked = measure.noise_contributors(noise_listing(3e-6, 4e-6, 137.0))
+    assert [name for name, _, _ in ranked] == ["xint1.xrinp1", "xdac.xc1"]
+    assert ranked[0][1] == pytest.approx(4e-6, rel=1e-5)
+    assert ranked[0][2] == pytest.approx(0.64, rel=1e-5)
+    assert ranked[1][1] == pytest.approx(3e-6, rel=1e-5)
+    assert ranked[1][2] == pytest.approx(0.36, rel=1e-5)
+    ranked = measure.noise_contributors(noise_listing(4e-6, 3e-6, 137.0), count=1)
+    assert ranked == [("xdac.xc1", pytest.approx(4e-6, rel=1e-5), pytest.approx(0.64, rel=1e-5))]
 
 
-def test_noise_contributors_refuse_garbled_or_empty():
+def test_noise_contributors_already_input_referred():
+    total, referred = measure.noise_referred(noise_listing(1e-6, 2e-6, 1.0).replace(
+        "onoise_total = 2.236068e-06", "onoise_total = 3.0e-04"))
+    assert total == pytest.approx(math.hypot(1e-6, 2e-6), rel=1e-5)
+    assert referred["xint1.xrinp1"] == pytest.approx(2e-6, rel=1e-5)
+    assert referred["xdac.xc1"] == pytest.approx(1e-6, rel=1e-5)
+
+
+@pytest.mark.parametrize("text", [
+    "inoise_total_n.xa.r1.nr1 = many\ninoise_total = 1e-6\nonoise_total = 1e-4\n",
+    "inoise_total = 1e-6\ninoise_total_n.xa.r1.nr1 = 1e-4\n",
+    "inoise_total = 1e-6\nonoise_total = 1e-4\n",
+    "inoise_total = 1e-6\nonoise_total = 1e-4\ninoise_total_n.xa.r1.nr1 = 5e-5\n",
+    "",
+])
+def test_noise_contributors_refuse_garbled_or_missing(text):
     with pytest.raises(MeasureError):
-        measure.noise_contributors("inoise_total_xa.r1 = many\n")
-    with pytest.raises(MeasureError):
-        measure.noise_contributors("onoise_total = 1e-6\n")
+        measure.noise_contributors(text)
