@@ -35,13 +35,24 @@ lservo_p int1n vgp 1e9
 lservo_n int1p vgn 1e9
 
 .noise v(int1p, int1n) vinp dec 20 10 400k 1
+.csparam vcm_value = {vcm}
+.csparam vref_value = {vref}
+
+* the estimate counts only with the integrator at vcm and the reference loop settled
 .control
 op
 let vg_cm = (v(vgp) + v(vgn))/2
 print vg_cm
+set valid = 1
+if abs(vg_cm - vcm_value) > 0.05 | abs(v(rref) - vref_value) > 0.005
+  echo no valid operating point
+  set valid = 0
+end
 run
 setplot noise2
 let vn_uvrms = inoise_total*1e6
-print vn_uvrms
+if $valid
+  print vn_uvrms
+end
 print all > noise_contributors.txt
 .endc

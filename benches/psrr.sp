@@ -34,17 +34,27 @@ lservo_p int1n vgp 1e9
 lservo_n int1p vgn 1e9
 
 .csparam vdd_value = {vdd}
+.csparam vcm_value = {vcm}
+.csparam vref_value = {vref}
 .csparam vin_high = {vcm + vref}
 .csparam vin_low = {vcm - vref}
 
 .control
 set num_threads=1
-save int1p int1n vgp vgn
+save int1p int1n vgp vgn rref
+
+* A held state counts only with the integrator at vcm and the reference loop settled, because a
+* dead integrator or dac rejects the ripple perfectly.
+set valid = 1
 
 * d held high
 op
 let vg_cm_high = (v(vgp) + v(vgn))/2
 echo vg_cm_high = $&vg_cm_high
+if abs(vg_cm_high - vcm_value) > 0.05 | abs(v(rref) - vref_value) > 0.005
+  echo no valid operating point with d high
+  set valid = 0
+end
 ac dec 10 1k 10meg
 let ripple = db(v(int1p) - v(int1n))
 meas ac ripple_high find ripple at=100k
@@ -58,6 +68,10 @@ alter vinn dc = $&vin_high
 op
 let vg_cm_low = (v(vgp) + v(vgn))/2
 echo vg_cm_low = $&vg_cm_low
+if abs(vg_cm_low - vcm_value) > 0.05 | abs(v(rref) - vref_value) > 0.005
+  echo no valid operating point with d low
+  set valid = 0
+end
 ac dec 10 1k 10meg
 let ripple = db(v(int1p) - v(int1n))
 meas ac ripple_low find ripple at=100k
@@ -68,8 +82,10 @@ let psrr_db = psrr_high_db
 if psrr_low_db < psrr_high_db
   let psrr_db = psrr_low_db
 end
-echo psrr_high_db = $&psrr_high_db
-echo psrr_low_db = $&psrr_low_db
-echo psrr_db = $&psrr_db
+if $valid
+  echo psrr_high_db = $&psrr_high_db
+  echo psrr_low_db = $&psrr_low_db
+  echo psrr_db = $&psrr_db
+end
 .endc
 .end
