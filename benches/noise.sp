@@ -4,9 +4,10 @@ vsupply vdd_source 0 dc {vdd}
 rsupply vdd_source vdd_l {rsupply}
 lsupply vdd_l vdd {lsupply}
 
-* the input source is the noise reference, so the estimate is referred to the differential input
-vinp vinp_source 0 {vcm} ac 1
-vinn vinn_source 0 {vcm}
+* The input source is the noise reference, so the estimate is referred to the differential input.
+* The inputs sit at full scale against the held dac, so the op-amp carries no dc current.
+vinp vinp_source 0 {vcm + vref} ac 1
+vinn vinn_source 0 {vcm - vref}
 rinp vinp_source vinp {rsource}
 rinn vinn_source vinn {rsource}
 vref vref_source 0 {vref}
@@ -34,13 +35,24 @@ lservo_p int1n vgp 1e9
 lservo_n int1p vgn 1e9
 
 .noise v(int1p, int1n) vinp dec 20 10 400k 1
+.csparam vcm_value = {vcm}
+.csparam vref_value = {vref}
+
+* the estimate counts only with the integrator at vcm and the reference loop settled
 .control
 op
 let vg_cm = (v(vgp) + v(vgn))/2
 print vg_cm
+set valid = 1
+if abs(vg_cm - vcm_value) > 0.05 | abs(v(rref) - vref_value) > 0.005
+  echo no valid operating point
+  set valid = 0
+end
 run
 setplot noise2
 let vn_uvrms = inoise_total*1e6
-print vn_uvrms
+if $valid
+  print vn_uvrms
+end
 print all > noise_contributors.txt
 .endc
