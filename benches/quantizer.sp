@@ -28,12 +28,15 @@ rref ref_drive vref {rsource}
 vdacout dac_drive 0 {vcm}
 rdacp dac_drive dacp {rsource}
 rdacn dac_drive dacn {rsource}
-xrref1 rref sr1 0 rppd w=1u l=38.64u b=0
-xrref2 sr1 sr2 0 rppd w=1u l=38.64u b=0
-xrref3 sr2 sr3 0 rppd w=1u l=38.64u b=0
-xrref4 sr3 sr4 0 rppd w=1u l=38.64u b=0
-xrref5 sr4 rs 0 rppd w=1u l=38.64u b=0
-xrseg rs 0 0 rppd w=4u l=0.5u b=0
+* integrator1's Rref: four strings of five 10 kOhm units, each with its 50 Ohm segment
+xrref_a rref rref_tap_a 0 rppd w=1u l=194.3u b=0
+xrref_segment_a rref_tap_a 0 0 rppd w=4u l=0.5u b=0
+xrref_b rref rref_tap_b 0 rppd w=1u l=194.3u b=0
+xrref_segment_b rref_tap_b 0 0 rppd w=4u l=0.5u b=0
+xrref_c rref rref_tap_c 0 rppd w=1u l=194.3u b=0
+xrref_segment_c rref_tap_c 0 0 rppd w=4u l=0.5u b=0
+xrref_d rref rref_tap_d 0 rppd w=1u l=194.3u b=0
+xrref_segment_d rref_tap_d 0 0 rppd w=4u l=0.5u b=0
 xdac d db vref rref dacp dacn vcmo ik0 ibd vdd 0 dac
 
 * clock, rising at 25 ns and every 25 ns after
