@@ -152,3 +152,104 @@ Second review
        30 ps and printed by the dac block's own bench.
      - dac_edge bench (edge_skew_ps); the share of mismatch is pending with
        the mismatch run.
+
+Review of the first conversion
+------------------------------
+
+The first transistor build was reviewed against its CI run at all four
+corners and by reading its netlists and benches. The SQNR figures come from
+behavioural loops at -6 dBFS. The revision that followed was reviewed again by
+reading and hand calculation, which added items 21 to 25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The (1 - z^-1)^2 loop with the 0.14 Ts loop delay left uncompensated
+       reaches 60.5 to 60.8 dB of SQNR at -6 dBFS, which the measured noise
+       takes below 60 dB of SNDR.
+     - blocks sndr
+     - The ELD path k0 = 0.2198 restores the exact NTF (64.8 dB).
+     - design/loop.py tests (k0 against the closed form and a direct
+       convolution, SQNR with and without k0), the modulator bench at every
+       corner with k0 in the quantizer; the model's sndr is pending.
+   * - 15
+     - The DAC set the noise (172 to 191 uVrms) and a supply rejection of
+       about 5 dB, through weak-inversion cells and a gate filter whose
+       resistor pulled the P-cell gate off vdd.
+     - misses psrr, the noise stretch and sndr margin
+     - Strong-inversion cells with no gate filter, a replica reference at
+       four times the cell current, the P-cell gate referred to vdd alone.
+     - noise bench (contributors referred to the input), psrr bench in both
+       held states.
+   * - 16
+     - The psrr bench's measure on vdb(a, b) was refused by ngspice, so no
+       run gave a value.
+     - check that can't run
+     - The measure reads a vector made with let, and both held DAC states
+       are run.
+     - psrr bench, 20 samples at each corner in CI.
+   * - 17
+     - A wildcard pending row let met rows be missed with CI green.
+     - rows once met do not gate
+     - signoff/pending holds one line a row not met, with its figure.
+     - signoff/pending, read by signoff run.
+   * - 18
+     - The README quoted figures from runs with an ideal bias source.
+     - docs
+     - Every figure names the run of the committed netlists that made it.
+     - README and datasheet tables.
+   * - 19
+     - Op-amp 1 at 42.8 dB at slow_hot and 95.3 MHz at slow_cold, and the
+       reference loop at 44.6 dB of gain at slow_hot.
+     - misses rows
+     - Op-amp 1 resized at slow_hot with longer, lower-gm loads, and the
+       reference op-amp rebuilt with regulated cascodes.
+     - opamp1 and vref benches at every corner (loopgain_db printed).
+   * - 20
+     - Op-amp 2's common-mode loop had no unity crossing at fast_hot, and
+       its output common mode sat 30 to 50 mV off vcmo.
+     - misses cmfb_pm
+     - Error pairs matched to the input pairs, and the output common-mode
+       error printed.
+     - cmfb bench at every corner, out_cm_error_mv in the op-amp benches.
+   * - 21
+     - A zero-input psrr reading cancels the cells' supply terms and can't
+       see the DAC.
+     - blocks the design
+     - The row reads the worse of the two held DAC states at full scale.
+     - psrr bench (psrr_high_db, psrr_low_db, psrr_db).
+   * - 22
+     - k0 from the constant-gm bias into an undegenerated preamp drifts
+       from 0.15 to 0.33 over temperature.
+     - misses sndr
+     - The k0 current is a copy of the reference current into a degenerated
+       preamp, so k0 is a resistor ratio times vref.
+     - quantizer bench (k0_mv and k0_units at every corner).
+   * - 23
+     - With k0 in place the quantizer bench decided at 12 mV, not 1 mV.
+     - cuts margin
+     - The steps are placed from k0 measured in the same run, so the latch
+       sees +1 and -1 mV net.
+     - quantizer bench, which refuses a run whose net input is off by more
+       than 0.05 mV.
+   * - 24
+     - The reference chain's noise reaches both cells in the same sense and
+       can't fit 15 uV without a 2 nF filter.
+     - misses the noise stretch
+     - Reference at four times the cell current, Rref as four Rin units in
+       parallel, 4:1 mirrors.
+     - noise bench.
+   * - 25
+     - A resonator sets NTF(1) = g, so the DC gain is below one and the test
+       span misses by 5.5 counts.
+     - misses testmode_span
+     - No resonator; k0 alone restores the NTF with a DC gain of one.
+     - design/loop.py (no resonator term); the model's count_span is
+       pending.
