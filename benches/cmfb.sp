@@ -58,6 +58,11 @@ iinj1 0 xdut.xamp.cmg dc 0 ac 0
 vinj2 xload.xamp.cmg xload.xamp.cmc dc 0 ac 0
 iinj2 0 xload.xamp.cmg dc 0 ac 0
 
+* start near the intended point, and the dac's reference loop away from its state near
+* zero current
+.nodeset v(vgp)=0.6 v(vgn)=0.6 v(outp)=0.6 v(outn)=0.6 v(out2p)=0.6 v(out2n)=0.6
+.nodeset v(vcmo)=0.6 v(rref)=0.5 v(vref)=0.5
+
 * rshunt gives the off trim plates a dc path, without it the operating point fails
 .options rshunt=1e11
 

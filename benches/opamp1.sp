@@ -57,8 +57,10 @@ iinjp 0 outp dc 0 ac 0
 iinjn 0 outn dc 0 ac 0
 
 * slow_cold finds no operating point without a start near the intended one and more
-* iterations
+* iterations. The dac's reference loop also has a state near zero current, so its
+* ports get a start as well.
 .nodeset v(vgp)=0.6 v(vgn)=0.6 v(outp)=0.6 v(outn)=0.6 v(out2p)=0.6 v(out2n)=0.6
+.nodeset v(vcmo)=0.6 v(rref)=0.5 v(vref)=0.5
 
 * rshunt gives the off trim plates a dc path, without it the operating point fails
 .options rshunt=1e11 itl1=1000
@@ -68,9 +70,11 @@ set num_threads=1
 op
 let vg_cm = (v(vgp) + v(vgn))/2
 let out_cm = (v(outp) + v(outn))/2
+let out_cm_error_mv = (out_cm - v(vcmo))*1e3
 let idd_ma = -i(vsupply)*1e3
 echo vg_cm = $&vg_cm
 echo out_cm = $&out_cm
+echo out_cm_error_mv = $&out_cm_error_mv
 echo idd_ma = $&idd_ma
 
 * open-loop gain read at the ports with the input driven

@@ -58,6 +58,9 @@ rservon servon xdut.vgp 20k
 iinjp 0 outp dc 0 ac 0
 iinjn 0 outn dc 0 ac 0
 
+* start the dac's reference loop away from its state near zero current
+.nodeset v(vcmo)=0.6 v(rref)=0.5 v(vref)=0.5
+
 * rshunt gives the off trim plates a dc path, without it the operating point fails
 .options rshunt=1e11
 
@@ -66,9 +69,11 @@ set num_threads=1
 op
 let vg_cm = (v(xdut.vgp) + v(xdut.vgn))/2
 let out_cm = (v(outp) + v(outn))/2
+let out_cm_error_mv = (out_cm - v(vcmo))*1e3
 let idd_ma = -i(vsupply)*1e3
 echo vg_cm = $&vg_cm
 echo out_cm = $&out_cm
+echo out_cm_error_mv = $&out_cm_error_mv
 echo idd_ma = $&idd_ma
 
 * op-amp gain read at its own virtual grounds with the input driven
