@@ -67,19 +67,26 @@ iinj2 0 xload.xamp.cmg dc 0 ac 0
 .options rshunt=1e11
 
 * Middlebrook double injection: tv = -v(cmc)/v(cmg) from the voltage run,
-* ti = -i(cmc to cmg)/i(into cmg) from the current run, and the loop gain is
+* ti = i(cmg to cmc)/i(into the cmg side) from the current run, and the loop gain is
 * t = (tv ti - 1)/(tv + ti + 2), free of the loading at the break.
-* The phase of t rises from 0 at low frequency, because the finite output resistance of
-* the input pair tail closes a positive common-mode loop through C1 (outputs to virtual
-* grounds), which puts right half plane poles in t. The margin is therefore taken as the
-* angle between t and -1 at the unity crossing.
+* With the loop cut, the output common mode reaches the virtual grounds through C1 and
+* comes back through the finite output resistance of the input pair tail, a positive
+* loop that puts two right half plane poles in t. Its phase therefore rises from 0 through
+* +180 below the crossover, and the closed loop is stable only while t is above unity
+* at that +180 point (two counterclockwise turns around -1). The margin is the angle
+* between t and -1 at the unity crossing, and it is printed negative when the +180 point
+* falls below unity.
 .control
 set num_threads=1
 op
 let out1_cm = (v(outp) + v(outn))/2
 let out2_cm = (v(out2p) + v(out2n))/2
+let out1_cm_error_mv = (out1_cm - v(vcmo))*1e3
+let out2_cm_error_mv = (out2_cm - v(vcmo))*1e3
 echo out1_cm = $&out1_cm
 echo out2_cm = $&out2_cm
+echo out1_cm_error_mv = $&out1_cm_error_mv
+echo out2_cm_error_mv = $&out2_cm_error_mv
 
 * op-amp 1
 alter vinj1 acmag=1
@@ -109,7 +116,9 @@ let loop_phase = 180/pi*cph(loop1)
 meas ac cmfb1_gain_db find loop_db at=10k
 meas ac crossover1 when loop_mag=1 fall=1
 meas ac phase1 find loop_phase at=crossover1
-let pm_deg = 180 - abs(phase1 - 360*floor(phase1/360 + 0.5))
+meas ac turn1 when loop_phase=180 rise=1
+meas ac cmfb1_gain_at_turn_db find loop_db at=turn1
+let pm_deg = (180 - abs(phase1 - 360*floor(phase1/360 + 0.5)))*(2*(cmfb1_gain_at_turn_db gt 0) - 1)
 echo pm_deg = $&pm_deg
 let cmfb1_crossover_mhz = crossover1/1e6
 echo cmfb1_crossover_mhz = $&cmfb1_crossover_mhz
@@ -121,7 +130,9 @@ let loop_phase = 180/pi*cph(loop2)
 meas ac cmfb2_gain_db find loop_db at=10k
 meas ac crossover2 when loop_mag=1 fall=1
 meas ac phase2 find loop_phase at=crossover2
-let pm_deg = 180 - abs(phase2 - 360*floor(phase2/360 + 0.5))
+meas ac turn2 when loop_phase=180 rise=1
+meas ac cmfb2_gain_at_turn_db find loop_db at=turn2
+let pm_deg = (180 - abs(phase2 - 360*floor(phase2/360 + 0.5)))*(2*(cmfb2_gain_at_turn_db gt 0) - 1)
 echo pm_deg = $&pm_deg
 let cmfb2_crossover_mhz = crossover2/1e6
 echo cmfb2_crossover_mhz = $&cmfb2_crossover_mhz

@@ -93,32 +93,32 @@ xmt tail ibias vss vss sg13_lv_nmos w=128u l=2u ng=16 as=24.48p ad=21.76p ps=78.
 * input pair
 xm1 xp inp tail vss sg13_lv_nmos w=64u l=1u ng=8 as=13.6p ad=10.88p ps=43.4u pd=34.72u                                 ; weak inversion, wl 64 um2 gives 1.5 mv of 3-sigma offset, l 1u for gain
 xm2 xn inn tail vss sg13_lv_nmos w=64u l=1u ng=8 as=13.6p ad=10.88p ps=43.4u pd=34.72u
-xm3 xp cmg vdd vdd sg13_lv_pmos w=26u l=1u ng=2 as=8.84p ad=4.42p ps=27.36u pd=13.68u                                  ; 40 ua, l 1u and w/l 26 keep gm near 0.4 of xm1 with vsg under 0.63 v at slow_hot
+xm3 xp cmg vdd vdd sg13_lv_pmos w=26u l=1u ng=2 as=8.84p ad=4.42p ps=27.36u pd=13.68u                                  ; 40 ua, l 1u and w/l 26 keep gm under half of xm1 with vsg near 0.64 v at slow_hot
 xm4 xn cmg vdd vdd sg13_lv_pmos w=26u l=1u ng=2 as=8.84p ad=4.42p ps=27.36u pd=13.68u
 
 * output stage
-xm5 outp xp vdd vdd sg13_lv_pmos w=144u l=0.25u ng=24 as=26.52p ad=24.48p ps=86.84u pd=80.16u                          ; wide so that vsg stays near 0.47 v at slow_hot, which leaves xm1 0.27 v of vds
+xm5 outp xp vdd vdd sg13_lv_pmos w=144u l=0.25u ng=24 as=26.52p ad=24.48p ps=86.84u pd=80.16u                          ; wide so that vsg stays near 0.48 v at slow_hot, which leaves xm1 0.25 v of vds
 xm6 outn xn vdd vdd sg13_lv_pmos w=144u l=0.25u ng=24 as=26.52p ad=24.48p ps=86.84u pd=80.16u
-xm7 outp ibias vss vss sg13_lv_nmos w=300u l=1.5u ng=30 as=54.4p ad=51p ps=170.88u pd=160.2u                           ; second stage near 300 ua at tt, gm of xm5 sets the second pole
-xm8 outn ibias vss vss sg13_lv_nmos w=300u l=1.5u ng=30 as=54.4p ad=51p ps=170.88u pd=160.2u
+xm7 outp ibias vss vss sg13_lv_nmos w=360u l=1.5u ng=36 as=64.6p ad=61.2p ps=202.92u pd=192.24u                        ; about 350 ua at tt, gm of xm5 sets the second pole
+xm8 outn ibias vss vss sg13_lv_nmos w=360u l=1.5u ng=36 as=64.6p ad=61.2p ps=202.92u pd=192.24u
 
 * miller compensation
-xrzp xp zp vss rppd w=1u l=4.0u b=0                                                                                    ; about 1.1 kohm, zero near 2 times the crossover
-xrzn xn zn vss rppd w=1u l=4.0u b=0
-xccp zp outp cap_cmim w=23.8u l=23.8u                                                                                  ; 0.85 pf, 136 mhz gbw at tt, 106 mhz at slow_cold
-xccn zn outn cap_cmim w=23.8u l=23.8u
+xrzp xp zp vss rppd w=1u l=3.0u b=0                                                                                    ; about 860 ohm, the best phase margin of 2 to 5 um over the corners
+xrzn xn zn vss rppd w=1u l=3.0u b=0
+xccp zp outp cap_cmim w=23.2u l=23.2u                                                                                  ; 0.81 pf, 142 mhz gbw at tt, 110 mhz at slow_cold
+xccn zn outn cap_cmim w=23.2u l=23.2u
 
 * common-mode feedback
 xrsp outp cm vss rppd w=0.5u l=386u b=0                                                                                ; 200 kohm, narrow to keep its capacitance off the outputs
 xrsn outn cm vss rppd w=0.5u l=386u b=0
 xcsp outp cm cap_cmim w=8u l=8u                                                                                        ; 96 ff, cancels the pole of the 100 kohm midpoint with the xm9 gate
 xcsn outn cm cap_cmim w=8u l=8u
-xme tailc ibias vss vss sg13_lv_nmos w=64u l=2u ng=8 as=13.6p ad=10.88p ps=43.4u pd=34.72u                             ; 40 ua, 4 units, two times the xm11 current
-xm9 cmc cm tailc vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=2.72p ps=17.36u pd=8.68u                               ; error pair at the w/l per ampere of xm1, so tailc sits near tail and xme copies the unit as xmt does
-xm10 dump vcmo tailc vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=2.72p ps=17.36u pd=8.68u
-xm11 cmc cmc vdd vdd sg13_lv_pmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=13.68u pd=13.68u                                ; 20 ua diode, half of xm3, drives the load gates
+xme tailc ibias vss vss sg13_lv_nmos w=128u l=2u ng=16 as=24.48p ad=21.76p ps=78.12u pd=69.44u                         ; 80 ua, 8 units, two times the xm11 current
+xm9 cmc cm tailc vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u                              ; error pair at the w/l per ampere of xm1, so tailc sits near tail and xme copies the unit as xmt does
+xm10 dump vcmo tailc vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u
+xm11 cmc cmc vdd vdd sg13_lv_pmos w=26u l=1u ng=2 as=8.84p ad=4.42p ps=27.36u pd=13.68u                                ; 40 ua diode, a copy of xm3, keeps the pole at cmg near 2.5 times the common-mode crossover
 xrlink cmc cmg vss rppd w=4u l=0.5u b=0                                                                                ; about 50 ohm, the common-mode loop bench breaks the loop here
-xm12 dump dump vdd vdd sg13_lv_pmos w=13u l=1u ng=1 as=4.42p ad=4.42p ps=13.68u pd=13.68u
+xm12 dump dump vdd vdd sg13_lv_pmos w=26u l=1u ng=2 as=8.84p ad=4.42p ps=27.36u pd=13.68u
 
 * wire loads
 xw1 xp vss cparasitic c=5f

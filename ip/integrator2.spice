@@ -128,8 +128,8 @@ xrsn outn cm vss rppd w=0.5u l=386u b=0
 xcsp outp cm cap_cmim w=8u l=8u                                                                                    ; 96 ff, cancels the pole of the 100 kohm midpoint near 40 mhz
 xcsn outn cm cap_cmim w=8u l=8u
 xme tailc ibias vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=8.04u pd=5.36u                                ; 20 ua
-xm9 cmc cm tailc vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=4.68u pd=4.68u                                 ; error pair at vcmo
-xm10 dump vcmo tailc vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=4.68u pd=4.68u
+xm9 cmc cm tailc vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=9.36u pd=4.68u                                  ; error pair at the w/l per ampere of xm1, so tailc sits near tail and xme copies the unit as xmt does
+xm10 dump vcmo tailc vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=9.36u pd=4.68u
 xm11 cmc cmc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=4.68u pd=4.68u                                 ; 10 ua diode, drives the load gates
 xrlink cmc cmg vss rppd w=4u l=0.5u b=0                                                                                ; about 50 ohm, the cm loop bench breaks the loop across it
 xm12 dump dump vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=4.68u pd=4.68u
