@@ -75,7 +75,8 @@ iinj2 0 xload.xamp.cmg dc 0 ac 0
 * +180 below the crossover, and the closed loop is stable only while t is above unity
 * at that +180 point (two counterclockwise turns around -1). The margin is the angle
 * between t and -1 at the unity crossing, and it is printed negative when the +180 point
-* falls below unity.
+* falls below unity. A loop whose phase never reaches +180 has another shape, so the run
+* fails rather than print a margin that may not apply.
 .control
 set num_threads=1
 op
