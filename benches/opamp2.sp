@@ -19,7 +19,7 @@ rinp drive_p inp {rsource}
 rinn drive_n inn {rsource}
 
 * dac for vcmo, static code. Its outputs and rref pin take the place of integrator1:
-* a vcm source through rsource on each output and integrator1's rref string to vss,
+* a vcm source through rsource on each output and integrator1's four rref strings to vss,
 * so vcmo tracks the rppd corner as it does in the loop.
 vd d_drive 0 {vdd}
 vdb db_drive 0 0
@@ -30,12 +30,14 @@ rref ref_drive vref {rsource}
 vdacout dac_drive 0 {vcm}
 rdacp dac_drive dacp {rsource}
 rdacn dac_drive dacn {rsource}
-xrref1 rref sr1 vss rppd w=1u l=38.64u b=0
-xrref2 sr1 sr2 vss rppd w=1u l=38.64u b=0
-xrref3 sr2 sr3 vss rppd w=1u l=38.64u b=0
-xrref4 sr3 sr4 vss rppd w=1u l=38.64u b=0
-xrref5 sr4 rs vss rppd w=1u l=38.64u b=0
-xrseg rs vss vss rppd w=4u l=0.5u b=0
+xrref_a rref rref_tap_a vss rppd w=1u l=194.3u b=0
+xrref_segment_a rref_tap_a vss vss rppd w=4u l=0.5u b=0
+xrref_b rref rref_tap_b vss rppd w=1u l=194.3u b=0
+xrref_segment_b rref_tap_b vss vss rppd w=4u l=0.5u b=0
+xrref_c rref rref_tap_c vss rppd w=1u l=194.3u b=0
+xrref_segment_c rref_tap_c vss vss rppd w=4u l=0.5u b=0
+xrref_d rref rref_tap_d vss rppd w=1u l=194.3u b=0
+xrref_segment_d rref_tap_d vss vss rppd w=4u l=0.5u b=0
 
 xbias ib1 ib2 ibq ibd vdd vss bias
 xdac d db vref rref dacp dacn vcmo ik0 ibd vdd vss dac
