@@ -102,9 +102,16 @@ ac dec 40 1k 3g
 let loop = ac1.gain*(-(v(vgp) - v(vgn))/(v(outp) - v(outn)))
 let loop_mag = mag(loop)
 let loop_phase = 180/pi*cph(loop)
+let phase_start = loop_phase[0]
+echo phase_start = $&phase_start
 meas ac crossover when loop_mag=1 fall=1
 meas ac phase_at find loop_phase at=crossover
-let pm_deg = 180 + phase_at
+* The loop phase starts near +90 deg, where C1 sets beta and the op-amp is flat, and
+* must lie below 0 past the op-amp's dominant pole. A loop that still leads at the
+* crossover has a positive path around the second stage and a right half plane pole of
+* its own, which no phase margin describes, so the margin is given as minus that lead
+* and the row fails.
+let pm_deg = (phase_at lt 0)*(180 + phase_at) - (phase_at ge 0)*phase_at
 echo pm_deg = $&pm_deg
 let crossover_mhz = crossover/1e6
 echo crossover_mhz = $&crossover_mhz
