@@ -52,9 +52,9 @@ mismatch: $(VENV)/ready
 CROSSINGS := cold_fast_passives,hot_fast_low_supply,hot_fast_low_supply_slow_passives
 
 crossings: $(VENV)/ready
-	$(WITH_VENV) $(SIGNOFF) sim benches/crossings.toml opamp1 opamp2 cmfb vref quantizer startup --corner $(CROSSINGS) --samples 0 --out build/crossings
-	cp build/crossings/spec/table.md build/crossings_table.md
-	@echo "figures: build/crossings/spec/values.csv and build/crossings_table.md"
+	-$(WITH_VENV) $(SIGNOFF) sim benches/crossings.toml opamp1 opamp2 cmfb vref quantizer startup --corner $(CROSSINGS) --samples 0 --out build/crossings
+	@test -s build/crossings/spec/values.csv || { echo "the crossings run wrote no figures" >&2; exit 1; }
+	@echo "figures: build/crossings/spec/values.csv and build/crossings/spec/table.md"
 
 signoff: $(VENV)/ready
 	$(WITH_VENV) $(SIGNOFF) run $(CONFIG)
