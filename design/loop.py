@@ -22,6 +22,7 @@ CLOCK_HZ = 40e6
 TS = 1 / CLOCK_HZ
 VREF = 0.5
 SOURCE_OHM = 50.0
+REFERENCE_RATIO = 4
 
 # excess loop delay: retiming 3 ns plus drivers and switches 0.5 ns
 ELD_S = 3.5e-9
@@ -132,9 +133,11 @@ def components(c, rin=50e3, c1=2.5e-12, r2=100e3, c2=1e-12):
     rz = c1_coefficient / c0 * TS / c2
     # full-scale input current per side equals Idac
     idac = VREF / rin
+    # the reference runs at four times Idac through four Rin strings, each with a driver-sized segment
+    rref = (rin + SOURCE_OHM) / REFERENCE_RATIO
     trim_fixed = 0.77
     unit = 1 / 30
-    return Components(rin, c1, r2, c2, rz, idac, rin + SOURCE_OHM, 1.2 * rin, trim_fixed, (unit, 2 * unit, 4 * unit, 8 * unit))
+    return Components(rin, c1, r2, c2, rz, idac, rref, 1.2 * rin, trim_fixed, (unit, 2 * unit, 4 * unit, 8 * unit))
 
 
 def compensated(b, a, delay=0.0, order=None):
@@ -230,7 +233,7 @@ def main():
     print(f"Rin = {values.rin / 1e3:.1f} kOhm, C1 = {values.c1 * 1e12:.2f} pF, Ts/(Rin C1) = {TS / (values.rin * values.c1):.3f}")
     print(f"R2 = {values.r2 / 1e3:.1f} kOhm, C2 = {values.c2 * 1e12:.2f} pF, Ts/(R2 C2) = {TS / (values.r2 * values.c2):.3f}")
     print(f"Rz = {values.rz / 1e3:.2f} kOhm (Rz C2 = {values.rz * values.c2 / TS:.3f} Ts)")
-    print(f"Idac = {values.idac * 1e6:.2f} uA, Rref = {values.rref / 1e3:.3f} kOhm, vcmo resistor = {values.rcm / 1e3:.1f} kOhm")
+    print(f"Idac = {values.idac * 1e6:.2f} uA, Rref = {values.rref / 1e3:.4f} kOhm at {REFERENCE_RATIO} Idac, vcmo resistor = {values.rcm / 1e3:.1f} kOhm")
     for name, nominal in (("C1", values.c1), ("C2", values.c2)):
         units = ", ".join(f"{nominal * unit * 1e15:.1f}" for unit in values.trim_units)
         print(f"{name} trim: fixed {nominal * values.trim_fixed * 1e15:.1f} fF, units {units} fF, code 7 gives {values.trimmed(nominal, 7) * 1e12:.4f} pF")

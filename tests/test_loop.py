@@ -66,7 +66,8 @@ def test_sign_and_scale_of_the_zero():
     values = loop.components(c)
     assert values.rz == pytest.approx(1.64 * loop.TS / 1e-12, rel=1e-9)
     assert values.idac == pytest.approx(10e-6, rel=1e-9)
-    assert values.rref == pytest.approx(50.05e3, rel=1e-9)
+    assert values.rref == pytest.approx(50.05e3 / 4, rel=1e-9)
+    assert loop.VREF / values.rref == pytest.approx(4 * values.idac, rel=2e-3)
     assert values.trimmed(2.5e-12, 7) == pytest.approx(2.5e-12 * (0.77 + 7 / 30), rel=1e-9)
 
 
