@@ -75,8 +75,8 @@ xc3_4 t3 out cap_cmim w=7.40u l=7.40u
 xc3_5 t3 out cap_cmim w=7.40u l=7.40u
 xc3_6 t3 out cap_cmim w=7.40u l=7.40u
 xc3_7 t3 out cap_cmim w=7.40u l=7.40u
-xmn3 t3 trim3 vg vss sg13_lv_nmos w=64u l=0.5u ng=2 as=21.8p ad=10.9p ps=65.4u pd=32.7u                                ; ron 0.6 kohm at slow_cold, 0.45 ns with 0.67 pf
-xmp3 t3 trim3b vg vdd sg13_lv_pmos w=32u l=0.5u ng=2 as=10.9p ad=5.44p ps=33.4u pd=16.7u
+xmn3 t3 trim3 vg vss sg13_lv_nmos w=64u l=0.5u ng=8 as=13.6p ad=10.88p ps=43.4u pd=34.72u                                  ; ron 0.6 kohm at slow_cold, 0.45 ns with 0.67 pf
+xmp3 t3 trim3b vg vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u
 xw3 t3 vss cparasitic c=4f
 
 * bit 2, 4 units of cnom/30
@@ -84,7 +84,7 @@ xc2_0 t2 out cap_cmim w=7.40u l=7.40u
 xc2_1 t2 out cap_cmim w=7.40u l=7.40u
 xc2_2 t2 out cap_cmim w=7.40u l=7.40u
 xc2_3 t2 out cap_cmim w=7.40u l=7.40u
-xmn2 t2 trim2 vg vss sg13_lv_nmos w=32u l=0.5u ng=2 as=10.9p ad=5.44p ps=33.4u pd=16.7u
+xmn2 t2 trim2 vg vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u
 xmp2 t2 trim2b vg vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=2.72p ps=17.4u pd=8.68u
 xw2 t2 vss cparasitic c=4f
 
@@ -109,8 +109,11 @@ xmb ibias ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=17.36u
 xmt tail ibias vss vss sg13_lv_nmos w=128u l=2u ng=16 as=24.48p ad=21.76p ps=78.12u pd=69.44u                          ; 80 ua tail, 8 units, same l as the unit for an exact ratio
 
 * input pair
-xm1 xp inp tail vss sg13_lv_nmos w=64u l=1u ng=8 as=13.6p ad=10.88p ps=43.4u pd=34.72u                                 ; weak inversion, wl 64 um2 gives 1.5 mv of 3-sigma offset, l 1u for gain
-xm2 xn inn tail vss sg13_lv_nmos w=64u l=1u ng=8 as=13.6p ad=10.88p ps=43.4u pd=34.72u
+* each side as two units of four fingers, drawn in the order a b b a
+xm1a xp inp tail vss sg13_lv_nmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u                               ; weak inversion, wl 64 um2 a side gives 1.5 mv of 3-sigma offset, l 1u for gain
+xm1b xp inp tail vss sg13_lv_nmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u
+xm2a xn inn tail vss sg13_lv_nmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u
+xm2b xn inn tail vss sg13_lv_nmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u
 xm3 xp cmg vdd vdd sg13_lv_pmos w=26u l=1u ng=2 as=8.84p ad=4.42p ps=27.36u pd=13.68u                                  ; 40 ua, l 1u and w/l 26 keep gm under half of xm1 with vsg near 0.64 v at slow_hot
 xm4 xn cmg vdd vdd sg13_lv_pmos w=26u l=1u ng=2 as=8.84p ad=4.42p ps=27.36u pd=13.68u
 
@@ -127,8 +130,24 @@ xccp zp outp cap_cmim w=23.2u l=23.2u                                           
 xccn zn outn cap_cmim w=23.2u l=23.2u
 
 * common-mode feedback
-xrsp outp cm vss rppd w=0.5u l=386u b=0                                                                                ; 200 kohm, narrow to keep its capacitance off the outputs
-xrsn outn cm vss rppd w=0.5u l=386u b=0
+* 200 kohm a side, narrow to keep its capacitance off the outputs. Each is eight series units
+* of 48.01 um, shorter than 386/8 by the seven added pairs of contact heads.
+xrsp1 outp rsp1 vss rppd w=0.5u l=48.01u b=0
+xrsp2 rsp1 rsp2 vss rppd w=0.5u l=48.01u b=0
+xrsp3 rsp2 rsp3 vss rppd w=0.5u l=48.01u b=0
+xrsp4 rsp3 rsp4 vss rppd w=0.5u l=48.01u b=0
+xrsp5 rsp4 rsp5 vss rppd w=0.5u l=48.01u b=0
+xrsp6 rsp5 rsp6 vss rppd w=0.5u l=48.01u b=0
+xrsp7 rsp6 rsp7 vss rppd w=0.5u l=48.01u b=0
+xrsp8 rsp7 cm vss rppd w=0.5u l=48.01u b=0
+xrsn1 outn rsn1 vss rppd w=0.5u l=48.01u b=0
+xrsn2 rsn1 rsn2 vss rppd w=0.5u l=48.01u b=0
+xrsn3 rsn2 rsn3 vss rppd w=0.5u l=48.01u b=0
+xrsn4 rsn3 rsn4 vss rppd w=0.5u l=48.01u b=0
+xrsn5 rsn4 rsn5 vss rppd w=0.5u l=48.01u b=0
+xrsn6 rsn5 rsn6 vss rppd w=0.5u l=48.01u b=0
+xrsn7 rsn6 rsn7 vss rppd w=0.5u l=48.01u b=0
+xrsn8 rsn7 cm vss rppd w=0.5u l=48.01u b=0
 xcsp outp cm cap_cmim w=8u l=8u                                                                                        ; 96 ff, cancels the pole of the 100 kohm midpoint with the xm9 gate
 xcsn outn cm cap_cmim w=8u l=8u
 xme tailc ibias vss vss sg13_lv_nmos w=128u l=2u ng=16 as=24.48p ad=21.76p ps=78.12u pd=69.44u                         ; 80 ua, 8 units, two times the xm11 current

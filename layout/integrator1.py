@@ -1,0 +1,475 @@
+import pya
+
+output = globals().get("output", "build/gds/integrator1.gds")
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("integrator1")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "NWell": (31, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+}
+layer = {name: layout.layer(number, datatype) for name, (number, datatype) in LAYERS.items()}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(name, x0, y0, x1, y1):
+    box = pya.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    top.shapes(layer[name]).insert(box)
+    return box
+
+
+def square(name, x, y, half):
+    return rect(name, x - half, y - half, x + half, y + half)
+
+
+# drawn wires of the routing layers, kept by net so that no two nets touch
+wires = {"Metal2": [], "Metal3": [], "Metal4": []}
+SPACE = {"Metal2": 0.25, "Metal3": 0.25, "Metal4": 0.25}
+
+
+def clashes(name, box, net):
+    grown = box.enlarged(SPACE[name], SPACE[name])
+    return [other for other, owner in wires[name] if owner != net and other.overlaps(grown)]
+
+
+def wire(name, x0, y0, x1, y1, net):
+    box = rect(name, x0, y0, x1, y1)
+    if name in wires:
+        if clashes(name, box, net):
+            raise RuntimeError(f"{net} on {name} at {box} touches another net")
+        wires[name].append((box, net))
+    return box
+
+
+def place(pcell, params, x, y, rotation=0):
+    cell = layout.create_cell(pcell, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"no pcell {pcell}")
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, rotation, False, x, y)))
+    return cell
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+# terminals waiting for a drop to a rail: (layer, x0, x1, y, net, band, candidate order)
+terminals = []
+
+
+def terminal(kind, x0, x1, y, net, band):
+    terminals.append({"kind": kind, "x0": x0, "x1": x1, "y": y, "net": net, "band": band})
+
+
+# mos devices
+# The kit's pcell leaves every finger's source, drain and gate apart. Sources are strapped
+# on Metal2 below the active area, drains on Metal2 along its top edge, gates by a poly bar
+# above it. Sources then drop to the band below and drains and gates to the band above.
+
+def mos(kind, x, y, w, l, ng, drain, gate, source, below, above):
+    place(kind, {"w": um(w), "l": um(l), "ng": ng}, x, y)
+    finger = w / ng
+    pitch = l + 0.38
+    columns = [x + 0.15 + index * pitch for index in range(ng + 1)]
+    polys = [x + 0.34 + index * pitch for index in range(ng)]
+    top_edge = y + finger
+
+    # the gate bar reaches past the first finger, so the gate drop clears the drains
+    strap_left = polys[0] - 0.6
+    strap_right = max(polys[-1] + l, polys[-1] + l / 2 + 0.18)
+    rect("GatPoly", strap_left, top_edge + 0.18, strap_right, top_edge + 0.54)
+    for poly in polys:
+        square("Cont", poly + l / 2, top_edge + 0.36, 0.08)
+    rect("Metal1", strap_left, top_edge + 0.23, strap_right, top_edge + 0.49)
+    terminal("gate", strap_left + 0.15, strap_right - 0.15, top_edge + 0.36, gate, above)
+
+    sources = columns[0::2]
+    drains = columns[1::2]
+    for column in sources:
+        rect("Metal1", column - 0.08, y - 0.41, column + 0.08, y + 0.1)
+        square("Metal1", column, y - 0.41, 0.155)
+        square("Via1", column, y - 0.41, 0.095)
+    wire("Metal2", sources[0] - 0.25, y - 0.58, sources[-1] + 0.25, y - 0.24, source)
+    terminal("bar", sources[0], sources[-1], y - 0.41, source, below)
+    for column in drains:
+        square("Metal1", column, top_edge - 0.2, 0.155)
+        square("Via1", column, top_edge - 0.2, 0.095)
+    wire("Metal2", drains[0] - 0.25, top_edge - 0.37, drains[-1] + 0.25, top_edge - 0.03, drain)
+    terminal("bar", drains[0], drains[-1], top_edge - 0.2, drain, above)
+    return x + 0.3 + ng * pitch
+
+
+def mos_row(kind, devices, y, below, above, gap=1.5):
+    widths = [0.3 + ng * (l + 0.38) for _, w, l, ng, *_ in devices]
+    x = -(sum(widths) + gap * (len(devices) - 1)) / 2
+    left = x
+    for (_, w, l, ng, drain, gate, source), width in zip(devices, widths):
+        mos(kind, x, y, w, l, ng, drain, gate, source, below, above)
+        x += width + gap
+    return left, x - gap, max(w / ng for _, w, l, ng, *_ in devices)
+
+
+# guard rings
+# Rings are four tap pcells that abut at the corners, because overlapping ones put
+# contacts of two pcells closer than the contact spacing.
+
+def ring(tap, x0, y0, x1, y1, net, band):
+    place(tap, {"w": um(x1 - x0), "l": "1u"}, x0, y0)
+    place(tap, {"w": um(x1 - x0), "l": "1u"}, x0, y1 - 1)
+    place(tap, {"w": "1u", "l": um(y1 - y0 - 2)}, x0, y0 + 1)
+    place(tap, {"w": "1u", "l": um(y1 - y0 - 2)}, x1 - 1, y0 + 1)
+    terminal("gate", x0 + 1.5, x1 - 1.5, y0 + 0.5, net, band)
+
+
+# rppd resistors, heads at the bottom and top
+def rppd(x, y, w, l, bottom, top_net, below, above):
+    place("rppd", {"w": um(w), "l": um(l), "b": 0}, x, y)
+    for head_y, net, band in ((y - 0.28, bottom, below), (y + l + 0.28, top_net, above)):
+        if band is not None:
+            terminal("head", x + w / 2, x + w / 2, head_y, net, band)
+    return x + w
+
+
+# mim capacitors
+# The top plate leaves on TopMetal1 to a Metal5 island below the cap, the bottom plate on a
+# Metal5 tab. Both then drop on Metal4 to the band below.
+
+def island(x, y, net, band):
+    rect("TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+    square("TopVia1", x, y, 0.21)
+    square("Metal5", x, y, 0.31)
+    square("Via4", x, y, 0.095)
+    terminal("drop4", x, x, y, net, band)
+
+
+def cmim(x, y, size, top_net, bottom_net, band, top_at=None, bottom_at=None):
+    place("cmim", {"w": um(size), "l": um(size)}, x, y)
+    top_x = x + (top_at if top_at is not None else 1.4)
+    bottom_x = x + (bottom_at if bottom_at is not None else size - 1.4)
+    rect("TopMetal1", top_x - 0.82, y - 1.9, top_x + 0.82, y + 1.5)
+    island(top_x, y - 1.12, top_net, band)
+    if bottom_net is not None:
+        rect("Metal5", bottom_x - 0.31, y - 1.43, bottom_x + 0.31, y)
+        square("Via4", bottom_x, y - 1.12, 0.095)
+        terminal("drop4", bottom_x, bottom_x, y - 1.12, bottom_net, band)
+
+
+# C1 with its trim units
+# Units sit in a 4 x 4 grid, each bit centred on the grid (the single unit of bit 0 and the
+# dummy share a centre). Bottom plates abut into one Metal5 sheet on the output. Each unit's
+# top plate drops on Metal4 under the sheet, at an offset of its row, to the band below.
+
+UNIT = 7.4
+PITCH_X = UNIT + 1.2
+PITCH_Y = 10.45
+GRID = ["3233", "2013", "31d2", "3323"]
+OFFSETS = [1.2, 2.6, 4.0, 5.4]
+
+
+def c1(x, y, vg, out, bits, band, mirror):
+    fixed = 35.77
+    grid_width = 4 * PITCH_X
+    if mirror:
+        grid_x, fixed_x, bar_x = x, x + grid_width, x - 1.8
+    else:
+        fixed_x, grid_x = x, x + fixed + 1.2
+        bar_x = grid_x + grid_width - 0.6
+    cmim(fixed_x, y, fixed, vg, None, band, top_at=fixed / 2)
+    rows = GRID[::-1] if mirror else GRID
+    for row, pattern in enumerate(rows):
+        for column, bit in enumerate(pattern[::-1] if mirror else pattern):
+            net = out if bit == "d" else bits[int(bit)]
+            cmim(grid_x + column * PITCH_X, y + row * PITCH_Y, UNIT, net, None, band, top_at=OFFSETS[row])
+
+    # rows joined by a Metal5 bar on the grid's inner side, with the output's via below
+    rect("Metal5", bar_x, y - 2.6, bar_x + 1.2, y + 3 * PITCH_Y + UNIT + 0.6)
+    square("Via4", bar_x + 0.6, y - 2.2, 0.095)
+    terminal("drop4", bar_x + 0.6, bar_x + 0.6, y - 2.2, out, band)
+
+
+# netlist by rows
+# nets of op-amp 1 carry the prefix a., those of the two trim arrays p. and n.
+
+def trim_switches(side, vg):
+    return [
+        (f"{side}n3", 64, 0.5, 8, f"{side}.t3", "trim3", vg),
+        (f"{side}n2", 32, 0.5, 4, f"{side}.t2", "trim2", vg),
+        (f"{side}n1", 16, 0.5, 2, f"{side}.t1", "trim1", vg),
+        (f"{side}n0", 8, 0.5, 2, f"{side}.t0", "trim0", vg),
+    ]
+
+
+def trim_switches_p(side, vg):
+    return [
+        (f"{side}p3", 32, 0.5, 4, f"{side}.t3", "trim3b", vg),
+        (f"{side}p2", 16, 0.5, 2, f"{side}.t2", "trim2b", vg),
+        (f"{side}p1", 8, 0.5, 2, f"{side}.t1", "trim1b", vg),
+        (f"{side}p0", 4, 0.5, 2, f"{side}.t0", "trim0b", vg),
+    ]
+
+
+inverters_n = [(f"i{bit}n", 0.5, 0.13, 1, f"trim{bit}b", f"trim{bit}", "vss") for bit in (3, 2, 1, 0)]
+inverters_p = [(f"i{bit}p", 1, 0.13, 1, f"trim{bit}b", f"trim{bit}", "vdd") for bit in (3, 2, 1, 0)]
+
+row_n2 = (trim_switches("p", "vgp")[::-1]
+          + [("xmt", 128, 2, 16, "a.tail", "ibias", "vss"), ("xme", 128, 2, 16, "a.tailc", "ibias", "vss")]
+          + trim_switches("n", "vgn") + inverters_n)
+
+# input pair as two units a side in the order a b b a
+row_n1 = [
+    ("xm7", 360, 1.5, 36, "outp", "ibias", "vss"),
+    ("xm1a", 32, 1, 4, "a.xp", "vgp", "a.tail"),
+    ("xm2a", 32, 1, 4, "a.xn", "vgn", "a.tail"),
+    ("xm2b", 32, 1, 4, "a.xn", "vgn", "a.tail"),
+    ("xm1b", 32, 1, 4, "a.xp", "vgp", "a.tail"),
+    ("xmb", 16, 2, 2, "ibias", "ibias", "vss"),
+    ("xm9", 32, 0.5, 4, "a.cmc", "a.cm", "a.tailc"),
+    ("xm10", 32, 0.5, 4, "a.dump", "vcmo", "a.tailc"),
+    ("xm8", 360, 1.5, 36, "outn", "ibias", "vss"),
+]
+
+row_p = (trim_switches_p("p", "vgp")[::-1]
+         + [("xm5", 144, 0.25, 24, "outp", "a.xp", "vdd"),
+            ("xm3", 26, 1, 2, "a.xp", "a.cmg", "vdd"),
+            ("xm11", 26, 1, 2, "a.cmc", "a.cmc", "vdd"),
+            ("xm12", 26, 1, 2, "a.dump", "a.dump", "vdd"),
+            ("xm4", 26, 1, 2, "a.xn", "a.cmg", "vdd"),
+            ("xm6", 144, 0.25, 24, "outn", "a.xn", "vdd")]
+         + trim_switches_p("n", "vgn") + inverters_p)
+
+
+# resistor array
+# Rin and Rref units of both sides in one row, each string centred on the array, two
+# shorted dummies at each end. A string's units alternate their heads, so its inner nodes
+# alternate between the band below and the band above.
+
+LEFT = "PANBCDPANBCDBAP"
+ORDER = LEFT + "NDC" + LEFT[:12][::-1]
+STRINGS = {
+    "P": ["inp", "p.s1", "p.s2", "p.s3", "p.s4", "vgp"],
+    "N": ["inn", "n.s1", "n.s2", "n.s3", "n.s4", "vgn"],
+    "A": ["rref", "r.a1", "r.a2", "r.a3", "r.a4", "r.ea"],
+    "B": ["rref", "r.b1", "r.b2", "r.b3", "r.b4", "r.eb"],
+    "C": ["rref", "r.c1", "r.c2", "r.c3", "r.c4", "r.ec"],
+    "D": ["rref", "r.d1", "r.d2", "r.d3", "r.d4", "r.ed"],
+}
+
+
+def resistor_row(y):
+    unit_l = 38.64
+    pitch = 2.0
+    units = ["x", "x"] + list(ORDER) + ["x", "x"]
+    segments = 4 * 6.0
+    cmfb = 16 * 1.5 + 2.0
+    small = 3 * 3.0
+    width = len(units) * pitch + 4 + segments + 4 + small + 4 + cmfb
+    x = -width / 2
+    used = {name: 0 for name in STRINGS}
+    for name in units:
+        if name == "x":
+            rppd(x, y, 1, unit_l, "vss", "vss", 0, 1)
+        else:
+            index = used[name]
+            used[name] += 1
+            nodes = STRINGS[name]
+            first, second = nodes[index], nodes[index + 1]
+            # odd units run downwards
+            bottom, upper = (first, second) if index % 2 == 0 else (second, first)
+            rppd(x, y, 1, unit_l, bottom, upper, 0, 1)
+        x += pitch
+    x += 4
+    for name in "abcd":
+        rppd(x, y, 4, 0.5, "vss", f"r.e{name}", 0, 1)
+        x += 6.0
+    x += 4
+    rppd(x, y, 1, 3.0, "a.xp", "a.zp", 0, 1)
+    rppd(x + 3, y, 1, 3.0, "a.xn", "a.zn", 0, 1)
+    rppd(x + 6, y, 4, 0.5, "a.cmc", "a.cmg", 0, 1)
+    x += small + 4 + 3
+    # cmfb sense resistors, eight series units a side, chained head to head
+    for out in ("outp", "outn"):
+        nodes = [out] + [f"a.{out}{index}" for index in range(1, 8)] + ["a.cm"]
+        unit = 48.01
+        for index in range(8):
+            ux = x + index * 1.5
+            place("rppd", {"w": "0.5u", "l": um(unit), "b": 0}, ux, y)
+            if index < 7:
+                head = y + unit + 0.28 if index % 2 == 0 else y - 0.28
+                rect("Metal1", ux + 0.02, head - 0.15, ux + 1.5 + 0.48, head + 0.15)
+        terminal("head", x + 0.25, x + 0.25, y - 0.28, out, 0)
+        terminal("head", x + 7 * 1.5 + 0.25, x + 7 * 1.5 + 0.25, y - 0.28, "a.cm", 0)
+        x += 8 * 1.5 + 2.0
+    return -width / 2, x
+
+
+# placement, bottom to top
+# A band's height follows from the nets that meet there. The mos rows' nets are read from
+# their device lists before they are drawn, the resistor row's from its terminals.
+
+RAIL = 0.8
+bands = {}
+
+
+def nets_of(devices, below, above):
+    found = {below: set(), above: set()}
+    for _, w, l, ng, drain, gate, source in devices:
+        found[below].add(source)
+        found[above].update((drain, gate))
+    return found
+
+
+expected = {1: {"vss"}, 2: {"vss"}, 3: {"vdd"}, 4: set()}
+for devices, below, above in ((row_n2, 1, 2), (row_n1, 2, 3), (row_p, 3, 4)):
+    for number, found in nets_of(devices, below, above).items():
+        expected[number] |= found
+expected[4] |= {"vgp", "vgn", "outp", "outn", "a.zp", "a.zn", "a.cm"}
+expected[4] |= {f"{side}.t{bit}" for side in "pn" for bit in range(4)}
+
+
+def band_at(number, floor):
+    nets = sorted({t["net"] for t in terminals if t["band"] == number} | expected.get(number, set()))
+    bands[number] = {"y": floor + 1.5, "nets": nets}
+    return floor + 3.0 + RAIL * len(nets)
+
+
+resistor_left, resistor_right = resistor_row(0.0)
+band_at(0, 0.0)
+bands[0]["y"] = -0.61 - 1.5 - RAIL * len(bands[0]["nets"])
+floor = band_at(1, 48.01 + 0.61)
+
+
+def ring_row(kind, tap, devices, floor, below, above, net):
+    finger = max(w / ng for _, w, l, ng, *_ in devices)
+    well = 1.0 if kind == "pmos" else 0.0
+    y0 = floor + 0.5 + well
+    device_y = y0 + 1 + 1.4
+    left, right, _ = mos_row(kind, devices, device_y, below, above)
+    x0, x1 = left - 2.4, right + 2.4
+    y1 = device_y + finger + 0.54 + 1.4 + 1
+    ring(tap, x0, y0, x1, y1, net, below)
+    if kind == "pmos":
+        rect("NWell", x0 - 0.8, y0 - 0.8, x1 + 0.8, y1 + 0.8)
+    return y1 + well + 0.5, x0, x1
+
+
+top_n2, *_ = ring_row("nmos", "ptap1", row_n2, floor, 1, 2, "vss")
+floor = band_at(2, top_n2)
+top_n1, *_ = ring_row("nmos", "ptap1", row_n1, floor, 2, 3, "vss")
+floor = band_at(3, top_n1)
+top_p, *_ = ring_row("pmos", "ntap1", row_p, floor, 3, 4, "vdd")
+floor = band_at(4, top_p)
+
+cap_y = floor + 3.0
+bits_p = {bit: f"p.t{bit}" for bit in range(4)}
+bits_n = {bit: f"n.t{bit}" for bit in range(4)}
+c1_width = 35.77 + 1.2 + 4 * PITCH_X
+cap_x = -(2 * c1_width + 2 * 26.0 + 2 * 10.0 + 5 * 3.0) / 2
+# C1 on the vgp side integrates onto outn, and the other onto outp
+c1(cap_x, cap_y, "vgp", "outn", bits_p, 4, mirror=False)
+x = cap_x + c1_width + 3.0
+cmim(x, cap_y, 23.2, "a.zp", "outp", 4)
+x += 26.0
+cmim(x, cap_y, 8.0, "outp", "a.cm", 4)
+x += 10.0 + 3.0
+cmim(x, cap_y, 8.0, "outn", "a.cm", 4)
+x += 10.0
+cmim(x, cap_y, 23.2, "a.zn", "outn", 4)
+x += 26.0 + 3.0
+c1(x, cap_y, "vgn", "outp", bits_n, 4, mirror=True)
+
+
+# rails and drops
+# A net met in one band runs on one Metal3 rail there. A net met in several bands runs
+# between them on a Metal4 trunk at the side of the block nearer its terminals.
+
+for band in bands.values():
+    band["rail"] = {net: band["y"] + RAIL * index + 0.4 for index, net in enumerate(band["nets"])}
+    band["span"] = {}
+
+
+def drop(term):
+    band = bands[term["band"]]
+    rail_y = band["rail"][term["net"]]
+    net = term["net"]
+    if term["kind"] == "drop4":
+        x = term["x0"]
+        wire("Metal4", x - 0.15, rail_y - 0.15, x + 0.15, term["y"] + 0.15, net)
+        square("Via3", x, rail_y, 0.095)
+    else:
+        lo, hi = term["x0"], term["x1"]
+        # gates and rings take the first free place from the left, bars the one nearest their middle
+        centre = lo if term["kind"] == "gate" else (lo + hi) / 2
+        steps = int((hi - lo) / 0.05) + 1
+        candidates = sorted((lo + index * 0.05 for index in range(steps)), key=lambda v: abs(v - centre))
+        for x in candidates:
+            box = pya.DBox(snap(x - 0.15), min(rail_y, term["y"]) - 0.15, snap(x + 0.15), max(rail_y, term["y"]) + 0.15)
+            if not clashes("Metal2", box, net):
+                break
+        else:
+            raise RuntimeError(f"no free drop for {net} at {lo:.2f}..{hi:.2f}")
+        if term["kind"] in ("gate", "head"):
+            square("Via1", x, term["y"], 0.095)
+        wire("Metal2", box.left, box.bottom, box.right, box.top, net)
+        square("Via2", x, rail_y, 0.095)
+    span = band["span"].setdefault(net, [x, x])
+    span[0], span[1] = min(span[0], x), max(span[1], x)
+
+
+for term in terminals:
+    drop(term)
+
+used_bands = {}
+for number, band in bands.items():
+    for net in band["span"]:
+        used_bands.setdefault(net, []).append(number)
+
+left_edge = min(resistor_left, cap_x) - 4
+right_edge = -left_edge
+trunk_left = trunk_right = 0
+for net in sorted(used_bands):
+    numbers = used_bands[net]
+    if len(numbers) < 2:
+        continue
+    spans = [bands[number]["span"][net] for number in numbers]
+    centre = sum(lo + hi for lo, hi in spans) / (2 * len(spans))
+    if centre < 0:
+        trunk_x = left_edge - trunk_left * 0.9
+        trunk_left += 1
+    else:
+        trunk_x = right_edge + trunk_right * 0.9
+        trunk_right += 1
+    rails = [bands[number]["rail"][net] for number in numbers]
+    wire("Metal4", trunk_x - 0.15, min(rails) - 0.15, trunk_x + 0.15, max(rails) + 0.15, net)
+    for number, rail_y in zip(numbers, rails):
+        square("Via3", trunk_x, rail_y, 0.095)
+        span = bands[number]["span"][net]
+        span[0], span[1] = min(span[0], trunk_x), max(span[1], trunk_x)
+
+for band in bands.values():
+    for net, (lo, hi) in band["span"].items():
+        rail_y = band["rail"][net]
+        wire("Metal3", lo - 0.3, rail_y - 0.15, hi + 0.3, rail_y + 0.15, net)
+
+
+# port labels on their rails
+PORTS = ["inp", "inn", "vgp", "vgn", "outp", "outn", "rref", "trim3", "trim2", "trim1", "trim0",
+         "ibias", "vcmo", "vdd", "vss"]
+for port in PORTS:
+    number = min(n for n, band in bands.items() if port in band["span"])
+    band = bands[number]
+    lo, hi = band["span"][port]
+    rail_y = band["rail"][port]
+    x = (lo + hi) / 2
+    rect("Metal3.pin", x - 0.3, rail_y - 0.15, x + 0.3, rail_y + 0.15)
+    top.shapes(layer["Metal3.text"]).insert(pya.DText(port, snap(x), snap(rail_y)))
+
+layout.write(output)
+print(f"integrator1: {len(terminals)} terminals, bbox {top.dbbox()}")
