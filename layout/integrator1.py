@@ -126,6 +126,11 @@ def ring(tap, x0, y0, x1, y1, net, band):
     place(tap, {"w": um(x1 - x0), "l": "1u"}, x0, y1 - 1)
     place(tap, {"w": "1u", "l": um(y1 - y0 - 2)}, x0, y0 + 1)
     place(tap, {"w": "1u", "l": um(y1 - y0 - 2)}, x1 - 1, y0 + 1)
+    # one Metal1 frame over the four, since the pcells' own Metal1 leaves notches at the corners
+    rect("Metal1", x0 + 0.08, y0 + 0.16, x1 - 0.08, y0 + 0.84)
+    rect("Metal1", x0 + 0.08, y1 - 0.84, x1 - 0.08, y1 - 0.16)
+    rect("Metal1", x0 + 0.08, y0 + 0.16, x0 + 0.92, y1 - 0.16)
+    rect("Metal1", x1 - 0.92, y0 + 0.16, x1 - 0.08, y1 - 0.16)
     terminal("gate", x0 + 1.5, x1 - 1.5, y0 + 0.5, net, band)
 
 
@@ -393,6 +398,7 @@ c1(x, cap_y, "vgn", "outp", bits_n, 4, mirror=True)
 for band in bands.values():
     band["rail"] = {net: band["y"] + RAIL * index + 0.4 for index, net in enumerate(band["nets"])}
     band["span"] = {}
+    band["vias"] = {}
 
 
 def drop(term):
@@ -409,6 +415,9 @@ def drop(term):
         centre = lo if term["kind"] == "gate" else (lo + hi) / 2
         steps = int((hi - lo) / 0.05) + 1
         candidates = sorted((lo + index * 0.05 for index in range(steps)), key=lambda v: abs(v - centre))
+        # a second drop of a net onto the same rail lands on the first one or well clear of it
+        landed = band["vias"].setdefault(net, [])
+        candidates = [v for v in candidates if not any(0 < abs(v - other) < 0.6 for other in landed)]
         for x in candidates:
             box = pya.DBox(snap(x - 0.15), min(rail_y, term["y"]) - 0.15, snap(x + 0.15), max(rail_y, term["y"]) + 0.15)
             if not clashes("Metal2", box, net):
@@ -418,7 +427,9 @@ def drop(term):
         if term["kind"] in ("gate", "head"):
             square("Via1", x, term["y"], 0.095)
         wire("Metal2", box.left, box.bottom, box.right, box.top, net)
-        square("Via2", x, rail_y, 0.095)
+        if x not in landed:
+            square("Via2", x, rail_y, 0.095)
+            landed.append(x)
     span = band["span"].setdefault(net, [x, x])
     span[0], span[1] = min(span[0], x), max(span[1], x)
 
