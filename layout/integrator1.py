@@ -107,16 +107,6 @@ def mos(kind, x, y, w, l, ng, drain, gate, source, below, above):
     return x + 0.3 + ng * pitch
 
 
-def mos_row(kind, devices, y, below, above, gap=1.5):
-    widths = [0.3 + ng * (l + 0.38) for _, w, l, ng, *_ in devices]
-    x = -(sum(widths) + gap * (len(devices) - 1)) / 2
-    left = x
-    for (_, w, l, ng, drain, gate, source), width in zip(devices, widths):
-        mos(kind, x, y, w, l, ng, drain, gate, source, below, above)
-        x += width + gap
-    return left, x - gap, max(w / ng for _, w, l, ng, *_ in devices)
-
-
 # guard rings
 # Rings are four tap pcells that abut at the corners, because overlapping ones put
 # contacts of two pcells closer than the contact spacing.
@@ -139,7 +129,7 @@ def rppd(x, y, w, l, bottom, top_net, below, above):
     place("rppd", {"w": um(w), "l": um(l), "b": 0}, x, y)
     for head_y, net, band in ((y - 0.28, bottom, below), (y + l + 0.28, top_net, above)):
         if band is not None:
-            terminal("head", x + w / 2, x + w / 2, head_y, net, band)
+            terminal("head", x + 0.2, x + w - 0.2, head_y, net, band)
     return x + w
 
 
@@ -224,12 +214,10 @@ def trim_switches_p(side, vg):
 inverters_n = [(f"i{bit}n", 0.5, 0.13, 1, f"trim{bit}b", f"trim{bit}", "vss") for bit in (3, 2, 1, 0)]
 inverters_p = [(f"i{bit}p", 1, 0.13, 1, f"trim{bit}b", f"trim{bit}", "vdd") for bit in (3, 2, 1, 0)]
 
-row_n2 = (trim_switches("p", "vgp")[::-1]
-          + [("xmt", 128, 2, 16, "a.tail", "ibias", "vss"), ("xme", 128, 2, 16, "a.tailc", "ibias", "vss")]
-          + trim_switches("n", "vgn") + inverters_n)
+row_bias = [("xmt", 128, 2, 16, "a.tail", "ibias", "vss")] + inverters_n + [("xme", 128, 2, 16, "a.tailc", "ibias", "vss")]
 
 # input pair as two units a side in the order a b b a
-row_n1 = [
+row_n = [
     ("xm7", 360, 1.5, 36, "outp", "ibias", "vss"),
     ("xm1a", 32, 1, 4, "a.xp", "vgp", "a.tail"),
     ("xm2a", 32, 1, 4, "a.xn", "vgn", "a.tail"),
@@ -241,14 +229,13 @@ row_n1 = [
     ("xm8", 360, 1.5, 36, "outn", "ibias", "vss"),
 ]
 
-row_p = (trim_switches_p("p", "vgp")[::-1]
-         + [("xm5", 144, 0.25, 24, "outp", "a.xp", "vdd"),
-            ("xm3", 26, 1, 2, "a.xp", "a.cmg", "vdd"),
-            ("xm11", 26, 1, 2, "a.cmc", "a.cmc", "vdd"),
-            ("xm12", 26, 1, 2, "a.dump", "a.dump", "vdd"),
+row_p = ([("xm5", 144, 0.25, 24, "outp", "a.xp", "vdd"),
+          ("xm3", 26, 1, 2, "a.xp", "a.cmg", "vdd"),
+          ("xm11", 26, 1, 2, "a.cmc", "a.cmc", "vdd")]
+         + inverters_p
+         + [("xm12", 26, 1, 2, "a.dump", "a.dump", "vdd"),
             ("xm4", 26, 1, 2, "a.xn", "a.cmg", "vdd"),
-            ("xm6", 144, 0.25, 24, "outn", "a.xn", "vdd")]
-         + trim_switches_p("n", "vgn") + inverters_p)
+            ("xm6", 144, 0.25, 24, "outn", "a.xn", "vdd")])
 
 
 # resistor array
@@ -266,21 +253,19 @@ STRINGS = {
     "C": ["rref", "r.c1", "r.c2", "r.c3", "r.c4", "r.ec"],
     "D": ["rref", "r.d1", "r.d2", "r.d3", "r.d4", "r.ed"],
 }
+CMFB_UNIT = 48.01
 
 
-def resistor_row(y):
+def resistor_row(y, below, above):
     unit_l = 38.64
     pitch = 2.0
     units = ["x", "x"] + list(ORDER) + ["x", "x"]
-    segments = 4 * 6.0
-    cmfb = 16 * 1.5 + 2.0
-    small = 3 * 3.0
-    width = len(units) * pitch + 4 + segments + 4 + small + 4 + cmfb
+    width = len(units) * pitch + 4 + 4 * 6.0 + 4 + 2 * (8 * 1.5 + 2.0)
     x = -width / 2
     used = {name: 0 for name in STRINGS}
     for name in units:
         if name == "x":
-            rppd(x, y, 1, unit_l, "vss", "vss", 0, 1)
+            rppd(x, y, 1, unit_l, "vss", "vss", below, above)
         else:
             index = used[name]
             used[name] += 1
@@ -288,112 +273,151 @@ def resistor_row(y):
             first, second = nodes[index], nodes[index + 1]
             # odd units run downwards
             bottom, upper = (first, second) if index % 2 == 0 else (second, first)
-            rppd(x, y, 1, unit_l, bottom, upper, 0, 1)
+            rppd(x, y, 1, unit_l, bottom, upper, below, above)
         x += pitch
     x += 4
     for name in "abcd":
-        rppd(x, y, 4, 0.5, "vss", f"r.e{name}", 0, 1)
+        rppd(x, y, 4, 0.5, "vss", f"r.e{name}", below, above)
         x += 6.0
     x += 4
-    rppd(x, y, 1, 3.0, "a.xp", "a.zp", 0, 1)
-    rppd(x + 3, y, 1, 3.0, "a.xn", "a.zn", 0, 1)
-    rppd(x + 6, y, 4, 0.5, "a.cmc", "a.cmg", 0, 1)
-    x += small + 4 + 3
+
     # cmfb sense resistors, eight series units a side, chained head to head
     for out in ("outp", "outn"):
-        nodes = [out] + [f"a.{out}{index}" for index in range(1, 8)] + ["a.cm"]
-        unit = 48.01
         for index in range(8):
             ux = x + index * 1.5
-            place("rppd", {"w": "0.5u", "l": um(unit), "b": 0}, ux, y)
+            place("rppd", {"w": "0.5u", "l": um(CMFB_UNIT), "b": 0}, ux, y)
             if index < 7:
-                head = y + unit + 0.28 if index % 2 == 0 else y - 0.28
+                head = y + CMFB_UNIT + 0.28 if index % 2 == 0 else y - 0.28
                 rect("Metal1", ux + 0.02, head - 0.15, ux + 1.5 + 0.48, head + 0.15)
-        terminal("head", x + 0.25, x + 0.25, y - 0.28, out, 0)
-        terminal("head", x + 7 * 1.5 + 0.25, x + 7 * 1.5 + 0.25, y - 0.28, "a.cm", 0)
+        terminal("head", x + 0.25, x + 0.25, y - 0.28, out, below)
+        terminal("head", x + 7 * 1.5 + 0.25, x + 7 * 1.5 + 0.25, y - 0.28, "a.cm", below)
         x += 8 * 1.5 + 2.0
-    return -width / 2, x
+    return y + CMFB_UNIT + 0.61
+
+
+def ring_group(kind, tap, devices, x, floor, below, above, net):
+    finger = max(w / ng for _, w, l, ng, *_ in devices)
+    well = 1.0 if kind == "pmos" else 0.0
+    widths = [0.3 + ng * (l + 0.38) for _, w, l, ng, *_ in devices]
+    x0 = x + well
+    y0 = floor + 0.5 + well
+    device_x, device_y = x0 + 2.4, y0 + 2.4
+    for (_, w, l, ng, drain, gate, source), width in zip(devices, widths):
+        mos(kind, device_x, device_y, w, l, ng, drain, gate, source, below, above)
+        device_x += width + 1.5
+    x1 = device_x - 1.5 + 2.4
+    y1 = device_y + finger + 0.54 + 1.4 + 1
+    ring(tap, x0, y0, x1, y1, net, below)
+    if kind == "pmos":
+        rect("NWell", x0 - 0.8, y0 - 0.8, x1 + 0.8, y1 + 0.8)
+    return x1 + well, y1 + well + 0.5
+
+
+def group_width(kind, devices):
+    well = 2.0 if kind == "pmos" else 0.0
+    return sum(0.3 + ng * (l + 0.38) for _, w, l, ng, *_ in devices) + 1.5 * (len(devices) - 1) + 4.8 + well
+
+
+def mos_row(groups, floor, below, above, gap=3.0):
+    # a group is a ring of mos devices, (kind, tap, devices, net), or short resistors, ("rppd", list)
+    widths = [group_width(g[0], g[2]) if g[0] != "rppd" else sum(r[0] + 2.0 for r in g[1]) for g in groups]
+    x = -(sum(widths) + gap * (len(groups) - 1)) / 2
+    top_y = floor
+    for group, width in zip(groups, widths):
+        if group[0] == "rppd":
+            resistor_x = x + 1.0
+            for w, l, bottom, upper in group[1]:
+                rppd(resistor_x, floor + 1.5, w, l, bottom, upper, below, above)
+                resistor_x += w + 2.0
+            top_y = max(top_y, floor + 1.5 + max(l for _, l, *_ in group[1]) + 0.61)
+        else:
+            kind, tap, devices, net = group
+            _, group_top = ring_group(kind, tap, devices, x, floor, below, above, net)
+            top_y = max(top_y, group_top)
+        x += width + gap
+    return top_y
+
+
+# trim switches below their own C1, the pmos of both sides in one well, the zero
+# resistors beside them so that their cap side reaches the Miller caps in the band above
+row_trim = [
+    ("nmos", "ptap1", trim_switches("p", "vgp")[::-1], "vss"),
+    ("rppd", [(1, 3.0, "a.xp", "a.zp")]),
+    ("pmos", "ntap1", trim_switches_p("p", "vgp")[::-1] + trim_switches_p("n", "vgn"), "vdd"),
+    ("rppd", [(1, 3.0, "a.xn", "a.zn"), (4, 0.5, "a.cmc", "a.cmg")]),
+    ("nmos", "ptap1", trim_switches("n", "vgn"), "vss"),
+]
 
 
 # placement, bottom to top
-# A band's height follows from the nets that meet there. The mos rows' nets are read from
-# their device lists before they are drawn, the resistor row's from its terminals.
+# A band's height follows from the nets that meet there, so the block is placed twice: once
+# to learn each band's nets, then for good.
 
 RAIL = 0.8
 bands = {}
 
 
-def nets_of(devices, below, above):
-    found = {below: set(), above: set()}
-    for _, w, l, ng, drain, gate, source in devices:
-        found[below].add(source)
-        found[above].update((drain, gate))
-    return found
+def rail_order(net):
+    # the trim nodes of one bit sit between the static trim lines, away from the other bits
+    for bit in range(4):
+        for rank, name in enumerate((f"p.t{bit}", f"trim{bit}", f"n.t{bit}", f"trim{bit}b")):
+            if net == name:
+                return (0, bit, rank, net)
+    return (1, 0, 0, net)
 
 
-expected = {1: {"vss"}, 2: {"vss"}, 3: {"vdd"}, 4: set()}
-for devices, below, above in ((row_n2, 1, 2), (row_n1, 2, 3), (row_p, 3, 4)):
-    for number, found in nets_of(devices, below, above).items():
-        expected[number] |= found
-expected[4] |= {"vgp", "vgn", "outp", "outn", "a.zp", "a.zn", "a.cm"}
-expected[4] |= {f"{side}.t{bit}" for side in "pn" for bit in range(4)}
-
-
-def band_at(number, floor):
-    nets = sorted({t["net"] for t in terminals if t["band"] == number} | expected.get(number, set()))
+def band_at(number, floor, known):
+    nets = sorted(known.get(number, set()), key=rail_order)
     bands[number] = {"y": floor + 1.5, "nets": nets}
     return floor + 3.0 + RAIL * len(nets)
 
 
-resistor_left, resistor_right = resistor_row(0.0)
-band_at(0, 0.0)
-bands[0]["y"] = -0.61 - 1.5 - RAIL * len(bands[0]["nets"])
-floor = band_at(1, 48.01 + 0.61)
+def build(known):
+    bands.clear()
+    floor = resistor_row(0.0, 0, 1)
+    count = len(known.get(0, set()))
+    bands[0] = {"y": -0.61 - 1.5 - RAIL * count, "nets": sorted(known.get(0, set()))}
+    floor = band_at(1, floor, known)
+    floor = mos_row([("nmos", "ptap1", row_bias, "vss")], floor, 1, 2)
+    floor = band_at(2, floor, known)
+    floor = mos_row([("nmos", "ptap1", row_n, "vss")], floor, 2, 3)
+    floor = band_at(3, floor, known)
+    floor = mos_row([("pmos", "ntap1", row_p, "vdd")], floor, 3, 4)
+    floor = band_at(4, floor, known)
+    floor = mos_row(row_trim, floor, 4, 5)
+    floor = band_at(5, floor, known)
+
+    cap_y = floor + 3.0
+    c1_width = 35.77 + 1.2 + 4 * PITCH_X
+    x = -(2 * c1_width + 2 * 26.0 + 2 * 10.0 + 5 * 3.0) / 2
+    # C1 on the vgp side integrates onto outn, and the other onto outp
+    c1(x, cap_y, "vgp", "outn", {bit: f"p.t{bit}" for bit in range(4)}, 5, mirror=False)
+    x += c1_width + 3.0
+    cmim(x, cap_y, 23.2, "a.zp", "outp", 5)
+    x += 26.0
+    cmim(x, cap_y, 8.0, "outp", "a.cm", 5)
+    x += 10.0 + 3.0
+    cmim(x, cap_y, 8.0, "outn", "a.cm", 5)
+    x += 10.0
+    cmim(x, cap_y, 23.2, "a.zn", "outn", 5)
+    x += 26.0 + 3.0
+    c1(x, cap_y, "vgn", "outp", {bit: f"n.t{bit}" for bit in range(4)}, 5, mirror=True)
 
 
-def ring_row(kind, tap, devices, floor, below, above, net):
-    finger = max(w / ng for _, w, l, ng, *_ in devices)
-    well = 1.0 if kind == "pmos" else 0.0
-    y0 = floor + 0.5 + well
-    device_y = y0 + 1 + 1.4
-    left, right, _ = mos_row(kind, devices, device_y, below, above)
-    x0, x1 = left - 2.4, right + 2.4
-    y1 = device_y + finger + 0.54 + 1.4 + 1
-    ring(tap, x0, y0, x1, y1, net, below)
-    if kind == "pmos":
-        rect("NWell", x0 - 0.8, y0 - 0.8, x1 + 0.8, y1 + 0.8)
-    return y1 + well + 0.5, x0, x1
-
-
-top_n2, *_ = ring_row("nmos", "ptap1", row_n2, floor, 1, 2, "vss")
-floor = band_at(2, top_n2)
-top_n1, *_ = ring_row("nmos", "ptap1", row_n1, floor, 2, 3, "vss")
-floor = band_at(3, top_n1)
-top_p, *_ = ring_row("pmos", "ntap1", row_p, floor, 3, 4, "vdd")
-floor = band_at(4, top_p)
-
-cap_y = floor + 3.0
-bits_p = {bit: f"p.t{bit}" for bit in range(4)}
-bits_n = {bit: f"n.t{bit}" for bit in range(4)}
-c1_width = 35.77 + 1.2 + 4 * PITCH_X
-cap_x = -(2 * c1_width + 2 * 26.0 + 2 * 10.0 + 5 * 3.0) / 2
-# C1 on the vgp side integrates onto outn, and the other onto outp
-c1(cap_x, cap_y, "vgp", "outn", bits_p, 4, mirror=False)
-x = cap_x + c1_width + 3.0
-cmim(x, cap_y, 23.2, "a.zp", "outp", 4)
-x += 26.0
-cmim(x, cap_y, 8.0, "outp", "a.cm", 4)
-x += 10.0 + 3.0
-cmim(x, cap_y, 8.0, "outn", "a.cm", 4)
-x += 10.0
-cmim(x, cap_y, 23.2, "a.zn", "outn", 4)
-x += 26.0 + 3.0
-c1(x, cap_y, "vgn", "outp", bits_n, 4, mirror=True)
+build({})
+known = {}
+for term in terminals:
+    known.setdefault(term["band"], set()).add(term["net"])
+top.clear()
+terminals.clear()
+for shapes in wires.values():
+    shapes.clear()
+build(known)
 
 
 # rails and drops
 # A net met in one band runs on one Metal3 rail there. A net met in several bands runs
-# between them on a Metal4 trunk at the side of the block nearer its terminals.
+# between them on a Metal4 trunk.
 
 for band in bands.values():
     band["rail"] = {net: band["y"] + RAIL * index + 0.4 for index, net in enumerate(band["nets"])}
@@ -434,7 +458,8 @@ def drop(term):
     span[0], span[1] = min(span[0], x), max(span[1], x)
 
 
-for term in terminals:
+# terminals with the least room choose first
+for term in sorted(terminals, key=lambda t: t["x1"] - t["x0"]):
     drop(term)
 
 used_bands = {}
@@ -442,23 +467,20 @@ for number, band in bands.items():
     for net in band["span"]:
         used_bands.setdefault(net, []).append(number)
 
-left_edge = min(resistor_left, cap_x) - 4
-right_edge = -left_edge
-trunk_left = trunk_right = 0
+# trunks go up next to the net's own terminals, in the first free place
 for net in sorted(used_bands):
     numbers = used_bands[net]
     if len(numbers) < 2:
         continue
     spans = [bands[number]["span"][net] for number in numbers]
     centre = sum(lo + hi for lo, hi in spans) / (2 * len(spans))
-    if centre < 0:
-        trunk_x = left_edge - trunk_left * 0.9
-        trunk_left += 1
-    else:
-        trunk_x = right_edge + trunk_right * 0.9
-        trunk_right += 1
     rails = [bands[number]["rail"][net] for number in numbers]
-    wire("Metal4", trunk_x - 0.15, min(rails) - 0.15, trunk_x + 0.15, max(rails) + 0.15, net)
+    for step in range(2000):
+        trunk_x = snap(centre + (step + 1) // 2 * 0.45 * (1 if step % 2 else -1))
+        box = pya.DBox(trunk_x - 0.15, min(rails) - 0.15, trunk_x + 0.15, max(rails) + 0.15)
+        if not clashes("Metal4", box, net):
+            break
+    wire("Metal4", box.left, box.bottom, box.right, box.top, net)
     for number, rail_y in zip(numbers, rails):
         square("Via3", trunk_x, rail_y, 0.095)
         span = bands[number]["span"][net]
