@@ -53,12 +53,6 @@ xmi0n trim0b trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 xmi0p trim0b trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
 
 xamp vgp vgn outp outn ibias vcmo vdd vss integrator1_opamp
-
-* wire loads
-xwvgp vgp vss cparasitic c=5f
-xwvgn vgn vss cparasitic c=5f
-xwoutp outp vss cparasitic c=10f
-xwoutn outn vss cparasitic c=10f
 .ends integrator1
 
 .subckt integrator1_trim vg out trim3 trim2 trim1 trim0 trim3b trim2b trim1b trim0b vdd vss
@@ -77,7 +71,6 @@ xc3_6 t3 out cap_cmim w=7.40u l=7.40u
 xc3_7 t3 out cap_cmim w=7.40u l=7.40u
 xmn3 t3 trim3 vg vss sg13_lv_nmos w=64u l=0.5u ng=8 as=13.6p ad=10.88p ps=43.4u pd=34.72u                                  ; ron 0.6 kohm at slow_cold, 0.45 ns with 0.67 pf
 xmp3 t3 trim3b vg vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u
-xw3 t3 vss cparasitic c=4f
 
 * bit 2, 4 units of cnom/30
 xc2_0 t2 out cap_cmim w=7.40u l=7.40u
@@ -86,20 +79,17 @@ xc2_2 t2 out cap_cmim w=7.40u l=7.40u
 xc2_3 t2 out cap_cmim w=7.40u l=7.40u
 xmn2 t2 trim2 vg vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u
 xmp2 t2 trim2b vg vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=2.72p ps=17.4u pd=8.68u
-xw2 t2 vss cparasitic c=4f
 
 * bit 1, 2 units of cnom/30
 xc1_0 t1 out cap_cmim w=7.40u l=7.40u
 xc1_1 t1 out cap_cmim w=7.40u l=7.40u
 xmn1 t1 trim1 vg vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=2.72p ps=17.4u pd=8.68u
 xmp1 t1 trim1b vg vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=9.36u pd=4.68u
-xw1 t1 vss cparasitic c=2f
 
 * bit 0, 1 unit of cnom/30
 xc0_0 t0 out cap_cmim w=7.40u l=7.40u
 xmn0 t0 trim0 vg vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=9.36u pd=4.68u
 xmp0 t0 trim0b vg vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u
-xw0 t0 vss cparasitic c=2f
 .ends integrator1_trim
 
 .subckt integrator1_opamp inp inn outp outn ibias vcmo vdd vss
@@ -156,9 +146,4 @@ xm10 dump vcmo tailc vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.16p ad=5.44p ps=26.
 xm11 cmc cmc vdd vdd sg13_lv_pmos w=26u l=1u ng=2 as=8.84p ad=4.42p ps=27.36u pd=13.68u                                ; 40 ua diode, a copy of xm3, keeps the pole at cmg near 2.5 times the common-mode crossover
 xrlink cmc cmg vss rppd w=4u l=0.5u b=0                                                                                ; about 50 ohm, the common-mode loop bench breaks the loop here
 xm12 dump dump vdd vdd sg13_lv_pmos w=26u l=1u ng=2 as=8.84p ad=4.42p ps=27.36u pd=13.68u
-
-* wire loads
-xw1 xp vss cparasitic c=5f
-xw2 xn vss cparasitic c=5f
-xw3 cmc vss cparasitic c=5f
 .ends integrator1_opamp
