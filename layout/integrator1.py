@@ -49,19 +49,18 @@ def wire(name, x0, y0, x1, y1, net):
     return box
 
 
-def place(pcell, params, x, y, rotation=0):
+def place(pcell, params, x, y):
     cell = layout.create_cell(pcell, "SG13_dev", params)
     if cell is None:
         raise RuntimeError(f"no pcell {pcell}")
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, rotation, False, x, y)))
-    return cell
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
 
 
 def um(value):
     return f"{value:g}u"
 
 
-# terminals waiting for a drop to a rail: (layer, x0, x1, y, net, band, candidate order)
+# places that still need a drop to their net's rail in a band
 terminals = []
 
 
@@ -104,7 +103,6 @@ def mos(kind, x, y, w, l, ng, drain, gate, source, below, above):
         square("Via1", column, top_edge - 0.2, 0.095)
     wire("Metal2", drains[0] - 0.25, top_edge - 0.37, drains[-1] + 0.25, top_edge - 0.03, drain)
     terminal("bar", drains[0], drains[-1], top_edge - 0.2, drain, above)
-    return x + 0.3 + ng * pitch
 
 
 # guard rings
@@ -128,9 +126,7 @@ def ring(tap, x0, y0, x1, y1, net, band):
 def rppd(x, y, w, l, bottom, top_net, below, above):
     place("rppd", {"w": um(w), "l": um(l), "b": 0}, x, y)
     for head_y, net, band in ((y - 0.28, bottom, below), (y + l + 0.28, top_net, above)):
-        if band is not None:
-            terminal("head", x + 0.2, x + w - 0.2, head_y, net, band)
-    return x + w
+        terminal("head", x + 0.2, x + w - 0.2, head_y, net, band)
 
 
 # mim capacitors
@@ -145,10 +141,10 @@ def island(x, y, net, band):
     terminal("drop4", x, x, y, net, band)
 
 
-def cmim(x, y, size, top_net, bottom_net, band, top_at=None, bottom_at=None):
+def cmim(x, y, size, top_net, bottom_net, band, top_at=1.4):
     place("cmim", {"w": um(size), "l": um(size)}, x, y)
-    top_x = x + (top_at if top_at is not None else 1.4)
-    bottom_x = x + (bottom_at if bottom_at is not None else size - 1.4)
+    top_x = x + top_at
+    bottom_x = x + size - 1.4
     rect("TopMetal1", top_x - 0.82, y - 1.9, top_x + 0.82, y + 1.5)
     island(top_x, y - 1.12, top_net, band)
     if bottom_net is not None:
@@ -239,8 +235,8 @@ row_p = ([("xm5", 144, 0.25, 24, "outp", "a.xp", "vdd"),
 
 
 # resistor array
-# Rin and Rref units of both sides in one row, each string centred on the array, two
-# shorted dummies at each end. A string's units alternate their heads, so its inner nodes
+# Rin and Rref units of both sides in one row, each string's centroid within half a unit
+# of the array's centre, two shorted dummies at each end. A string's units alternate their heads, so its inner nodes
 # alternate between the band below and the band above.
 
 LEFT = "PANBCDPANBCDBAP"
@@ -480,6 +476,8 @@ for net in sorted(used_bands):
         box = pya.DBox(trunk_x - 0.15, min(rails) - 0.15, trunk_x + 0.15, max(rails) + 0.15)
         if not clashes("Metal4", box, net):
             break
+    else:
+        raise RuntimeError(f"no free trunk for {net}")
     wire("Metal4", box.left, box.bottom, box.right, box.top, net)
     for number, rail_y in zip(numbers, rails):
         square("Via3", trunk_x, rail_y, 0.095)
