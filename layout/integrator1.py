@@ -210,17 +210,18 @@ def trim_switches_p(side, vg):
 inverters_n = [(f"i{bit}n", 0.5, 0.13, 1, f"trim{bit}b", f"trim{bit}", "vss") for bit in (3, 2, 1, 0)]
 inverters_p = [(f"i{bit}p", 1, 0.13, 1, f"trim{bit}b", f"trim{bit}", "vdd") for bit in (3, 2, 1, 0)]
 
-row_bias = [("xmt", 128, 2, 16, "a.tail", "ibias", "vss")] + inverters_n + [("xme", 128, 2, 16, "a.tailc", "ibias", "vss")]
+row_bias = [("xmt", 128, 2, 16, "a.tail", "ibias", "vss"),
+            ("xmb", 16, 2, 2, "ibias", "ibias", "vss"),
+            ("xme", 128, 2, 16, "a.tailc", "ibias", "vss")] + inverters_n
 
-# input pair as two units a side in the order a b b a
+# input pair as two units a side in the order a b b a, the error pair on either side of it
 row_n = [
     ("xm7", 360, 1.5, 36, "outp", "ibias", "vss"),
+    ("xm9", 32, 0.5, 4, "a.cmc", "a.cm", "a.tailc"),
     ("xm1a", 32, 1, 4, "a.xp", "vgp", "a.tail"),
     ("xm2a", 32, 1, 4, "a.xn", "vgn", "a.tail"),
     ("xm2b", 32, 1, 4, "a.xn", "vgn", "a.tail"),
     ("xm1b", 32, 1, 4, "a.xp", "vgp", "a.tail"),
-    ("xmb", 16, 2, 2, "ibias", "ibias", "vss"),
-    ("xm9", 32, 0.5, 4, "a.cmc", "a.cm", "a.tailc"),
     ("xm10", 32, 0.5, 4, "a.dump", "vcmo", "a.tailc"),
     ("xm8", 360, 1.5, 36, "outn", "ibias", "vss"),
 ]
@@ -354,12 +355,21 @@ bands = {}
 
 
 def rail_order(net):
-    # the trim nodes of one bit sit between the static trim lines, away from the other bits
+    # The virtual grounds take the lowest rails of a band, next to static lines only, so that
+    # neither couples more than the other to nets that carry the supply ripple. Each trim
+    # node sits between a static gate line and its bit's inverted line.
+    if net in ("vgp", "vgn"):
+        return (0, ("vgp", "vgn").index(net), 0, net)
+    if net in STATIC:
+        return (1, STATIC.index(net), 0, net)
     for bit in range(4):
-        for rank, name in enumerate((f"p.t{bit}", f"trim{bit}", f"n.t{bit}", f"trim{bit}b")):
+        for rank, name in enumerate((f"p.t{bit}", f"trim{bit}b", f"n.t{bit}")):
             if net == name:
-                return (0, bit, rank, net)
-    return (1, 0, 0, net)
+                return (2, bit, rank, net)
+    return (3, 0, 0, net)
+
+
+STATIC = ["vss", "ibias", "vcmo", "trim0", "trim1", "trim2", "trim3"]
 
 
 def band_at(number, floor, known):
@@ -372,7 +382,7 @@ def build(known):
     bands.clear()
     floor = resistor_row(0.0, 0, 1)
     count = len(known.get(0, set()))
-    bands[0] = {"y": -0.61 - 1.5 - RAIL * count, "nets": sorted(known.get(0, set()))}
+    bands[0] = {"y": -0.61 - 1.5 - RAIL * count, "nets": sorted(known.get(0, set()), key=rail_order)}
     floor = band_at(1, floor, known)
     floor = mos_row([("nmos", "ptap1", row_bias, "vss")], floor, 1, 2)
     floor = band_at(2, floor, known)
@@ -463,22 +473,27 @@ for number, band in bands.items():
     for net in band["span"]:
         used_bands.setdefault(net, []).append(number)
 
-# trunks go up next to the net's own terminals, in the first free place
-for net in sorted(used_bands):
+# Trunks go up next to the net's own terminals, in the first free place. The virtual
+# grounds go first and keep 2 um clear on both sides, so that no other trunk runs along them.
+CLEAR = {"vgp": 1.75, "vgn": 1.75}
+for net in sorted(used_bands, key=lambda name: (name not in CLEAR, name)):
     numbers = used_bands[net]
     if len(numbers) < 2:
         continue
     spans = [bands[number]["span"][net] for number in numbers]
     centre = sum(lo + hi for lo, hi in spans) / (2 * len(spans))
     rails = [bands[number]["rail"][net] for number in numbers]
+    clear = CLEAR.get(net, 0.0)
     for step in range(2000):
         trunk_x = snap(centre + (step + 1) // 2 * 0.45 * (1 if step % 2 else -1))
         box = pya.DBox(trunk_x - 0.15, min(rails) - 0.15, trunk_x + 0.15, max(rails) + 0.15)
-        if not clashes("Metal4", box, net):
+        if not clashes("Metal4", box.enlarged(clear, 0), net):
             break
     else:
         raise RuntimeError(f"no free trunk for {net}")
     wire("Metal4", box.left, box.bottom, box.right, box.top, net)
+    if clear:
+        wires["Metal4"].append((box.enlarged(clear, 0), f"{net} clearance"))
     for number, rail_y in zip(numbers, rails):
         square("Via3", trunk_x, rail_y, 0.095)
         span = bands[number]["span"][net]
