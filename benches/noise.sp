@@ -31,8 +31,17 @@ xwire_q2p int2p 0 cparasitic c=30f
 xwire_q2n int2n 0 cparasitic c=30f
 
 * bench-only servo: closes the integrator's dc path below 10 Hz
-lservo_p int1n vgp 1e9
-lservo_n int1p vgn 1e9
+lservo_p int1n servo_p 1e9
+rservo_p servo_p vgp 20k
+lservo_n int1p servo_n 1e9
+rservo_n servo_n vgn 20k
+
+* slow_cold finds the first integrator with its outputs and virtual grounds at vss, and the
+* reference loop near zero current, unless the search starts near the intended point. The
+* servo resistors rule out the first state.
+.nodeset v(vgp)=0.6 v(vgn)=0.6 v(int1p)=0.6 v(int1n)=0.6
+.nodeset v(vcmo)=0.6 v(rref)=0.5 v(vref)=0.5
+.options itl1=1000
 
 .noise v(int1p, int1n) vinp dec 20 10 400k 1
 .csparam vcm_value = {vcm}
