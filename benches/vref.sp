@@ -42,28 +42,52 @@ rservop servop vgn 1meg
 lservon int1n servon 1e6
 rservon servon vgp 1meg
 
+* second excitation, a current into rref
+iinj 0 rref dc 0 ac 0
+
 * rshunt gives the off trim plates a dc path, without it the operating point fails
 .options rshunt=1e11
 
-* The pass device and the op-amp input share the rref pin, so the loop is cut
-* numerically at the op-amp's inverting input: with unity feedback the loop
-* gain is v(rref)/(v(vref) - v(rref)).
-.ac dec 20 1 1g
-
+* The loop is read from two excitations, because with vref alone the op-amp's common-mode
+* gain enters the reading and, once it exceeds one over the loop gain, turns its sign. With
+* ad the op-amp's differential gain to pg and b the gain from pg back to rref, the loop gain
+* is ad*b. The first run drives vref, the second injects current at rref, and
+* pg = ad*(vref - rref) + ac*(vref + rref)/2 in both gives ad.
 .control
 set num_threads=1
-run
-let loop = v(rref)/(v(vref) - v(rref))
+ac dec 20 1 1g
+let vref_1 = v(vref)
+let rref_1 = v(rref)
+let pg_1 = v(xdut.pg)
+set first_plot = $curplot
+alter vref acmag = 0
+alter iinj acmag = 1
+ac dec 20 1 1g
+let k2 = v(xdut.pg)/v(rref)
+let vref_1 = {$first_plot}.vref_1
+let rref_1 = {$first_plot}.rref_1
+let pg_1 = {$first_plot}.pg_1
+let ad = (pg_1 - k2*(vref_1 + rref_1))/(2*vref_1)
+let b = rref_1/pg_1
+let loop = ad*b
 let loop_db = db(loop)
-* phase taken from its low-frequency value, because cph may start a turn away
-let loop_phase = 180/pi*(cph(loop) - cph(loop)[0])
+let loop_phase = 180/pi*cph(loop)
+let start_phase = loop_phase[0]
 meas ac crossover when loop_db=0 fall=1
 meas ac crossover_phase find loop_phase at=crossover
 let pm_deg = 180 + crossover_phase
 let loopgain_db = loop_db[0]
 let crossover_mhz = crossover/1e6
-echo pm_deg = $&pm_deg
-echo loopgain_db = $&loopgain_db
-echo crossover_mhz = $&crossover_mhz
+* common-mode share of the vref reading at 1 Hz, how far rref falls short of tracking vref
+let tracking_error_db = db(1 - rref_1[0]/vref_1[0])
+echo start_phase = $&start_phase
+echo tracking_error_db = $&tracking_error_db
+if abs(start_phase) > 30 | real(loop[0]) < 0
+  echo the loop reads positive feedback or starts far from 0 deg, no figure
+else
+  echo pm_deg = $&pm_deg
+  echo loopgain_db = $&loopgain_db
+  echo crossover_mhz = $&crossover_mhz
+end
 .endc
 .end

@@ -23,10 +23,12 @@ xa0 tail vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=
 xa9 tail vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; tail quarter
 xa10 tail vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                ; tail quarter
 xa11 tail vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                ; tail quarter, 40 uA for loop gain at 100 kHz
-xa1 x1n rref tail vss sg13_lv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u                              ; weak inversion pair, gm near 0.4 ms at 20 uA
-xa2 x2n vref tail vss sg13_lv_nmos w=80u l=4u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u                              ; matched to xa1
-xa5 x1 vcn x1n vss sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                              ; pair cascode, wide so that the pair keeps 0.2 v at slow_hot
-xa6 pg vcn x2n vss sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                              ; matched to xa5
+xa1 x1n rref tail vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                  ; pair at 20 uA, no wider because its gate sets the pole at rref (pm 47 deg at slow_cold)
+xa2 x2n vref tail vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                  ; matched to xa1
+xa5 x1 vcas x1n vss sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                             ; pair cascode, leaves the pair 0.16 to 0.18 v at every corner
+xa6 pg vcas x2n vss sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                              ; matched to xa5
+xa7 vcas pg vdd vdd sg13_lv_pmos w=40u l=8u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; 2.5 uA, a quarter of a p unit
+xa8 vss tail vcas vcas sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                ; follower, cascode gate one pmos vth above the tail so that it tracks the pair
 xa3 x1c x1 vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u                                 ; mirror diode through its cascode, x1 sits near pg
 xa13 x1 vcp x1c vdd sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u                                ; cascode
 xa4 x2c x1 vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u                                 ; mirror output, same vds as xa3
