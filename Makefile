@@ -41,7 +41,7 @@ modulator: $(VENV)/ready
 	@echo "bitstream and integrator outputs: build/modulator_tt.png"
 
 # 100 fixed seeds at tt and slow_hot of the blocks that set the test counts
-MISMATCH_RUN := $(SIGNOFF) sim benches/mismatch.toml offset dac_gain dac_edge --corner tt,slow_hot --samples 100 --out build/mismatch
+MISMATCH_RUN := $(SIGNOFF) sim benches/mismatch.toml offset dac_gain dac_edge --corner tt,slow_hot --samples 100 -j 3 --out build/mismatch
 
 mismatch: $(VENV)/ready
 	$(WITH_VENV) $(MISMATCH_RUN)

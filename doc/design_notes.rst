@@ -75,3 +75,184 @@ out of reach after three.
      - cmfb_pm 23.5 and 38.1 deg at tt (attempt 1).
      - Not yet known; the bench's servo may add a common-mode path.
      - Open.
+   * - dac
+     - Reference loop gain 44.9 dB at slow_hot (attempt 1 above).
+     - Common-mode gain of the reference op-amp and 13 to 15 dB in the pass
+       stage.
+     - Replaced by the replica reference at four times the cell current and a
+       telescopic reference op-amp. Loop gain 82 to 101 dB over the corners.
+   * - integrators
+     - cmfb_pm 23.5 and 38.1 deg at tt (attempt 1 above).
+     - The bench's 1 MOhm servo added a common-mode path, and op-amp 2's
+       error pair sat off its tail's voltage.
+     - 20 kOhm servo resistors, error pairs at the input pair's w/l per
+       ampere. 54.5 to 70.8 deg over the corners.
+   * - op-amp 1
+     - opamp1_gain 42.7 dB at slow_hot.
+     - The 72/0.25 um second stage needed 0.62 V of vsg, which left the input
+       pair 0.17 V of vds, and the 1 um sinks added output conductance.
+     - Second stage twice as wide, pair at L 1 um, sinks at L 1.5 um. 48.2 dB
+       at slow_hot.
+   * - op-amp 1
+     - Operating point lost at slow_cold in the op-amp benches.
+     - The dac's reference loop has a state near zero current, which the
+       operating point search can reach from its default start.
+     - A .nodeset on the dac ports in the benches. The dac's own start-up
+       from that state is listed as pending (dac_startup).
+   * - op-amp 1
+     - Output common mode 20 mV above vcmo at slow_hot with 16/1 um loads.
+     - The CMFB tail sat in triode at 0.18 V because the error pair needed
+       more vgs than the input pair.
+     - Error pair at the input pair's w/l per ampere, loads at 26/1 um. Error
+       2 to 5 mV at every corner.
+   * - op-amp 1
+     - 38 deg of phase margin with a 64/0.75 um pair and 0.7 pF.
+     - The twice-wider second stage loads xp, so the second pole fell.
+     - Cc 0.81 pF, Rz from a 3 um rppd, 360/1.5 um sinks. 59.8 to 62.5 deg
+       over the corners, 110 MHz at slow_cold.
+   * - op-amp 1
+     - cmfb_pm 45.1 deg at fast_hot.
+     - Longer loads put a pole at cmg near 1.5 times the common-mode
+       crossover.
+     - The CMFB diode is a full copy of one load. 54.5 deg.
+   * - op-amp 1
+     - Loads noisier than the input pair (2.38 mV against 1.75 mV at the
+       output at tt), attempts 1 to 3.
+     - PMOS flicker per area is about 3.7 times the NMOS's, and longer loads
+       load the CMFB node (attempt 2 took cmfb_pm to 35 deg, attempt 3 lost
+       the operating point at slow_cold).
+     - Open: loads kept at 26/1 um (attempt 1). No row sets it.
+   * - op-amp 1
+     - Output common mode 27 mV below vcmo at fast_hot.
+     - NMOS copies with 16 um fingers carried 25% more than their width ratio
+       against an 8 um-finger unit.
+     - Every copy of a unit keeps the unit's finger width.
+   * - op-amp 2
+     - Output common mode 8.8 mV above vcmo at slow_hot.
+     - The 4/0.5 um error pair left its tail nearer triode.
+     - Error pair at 8/0.5 um. 0.4 mV.
+   * - op-amp benches
+     - A loop whose Miller capacitors were crossed printed a phase margin of
+       265 deg.
+     - The margin was 180 plus the phase at the crossover, whatever its sign.
+     - A loop that still leads at its crossover is given minus that lead as
+       its margin, so the row fails. The planted fault opamp2_miller_crossed
+       covers it.
+   * - quantizer
+     - A latch input of 0.7 mV decided wrongly at slow_hot with k0 in place.
+     - The conducting k0 switch loaded one preamp output only, and the
+       StrongARM kickback turned that into a d-dependent offset.
+     - Dummy k0 switches on the opposite outputs.
+   * - quantizer
+     - k0 read 12.5 mV at tt against 11.0 mV.
+     - The 2/2 um mirror units ran in weak inversion and the output unit sat
+       0.3 V higher.
+     - 1/4 um units and a 13.5 um degeneration resistor. k0 10.7 to 11.1 mV
+       over the corners.
+   * - quantizer bench
+     - The latch saw 0.75 to 1.08 mV instead of 1 mV.
+     - k0 moves about 2% with the ripple phase, and the steps were placed
+       from another phase's k0.
+     - Each phase measures k0 first, and the post script refuses a net input
+       off by more than 0.05 mV.
+   * - quantizer bench
+     - wrdata lists of signed values came out short.
+     - compose reads its list as an expression, so a negative value became a
+       subtraction.
+     - Each value is put in parentheses.
+   * - quantizer
+     - d followed clk by 2.4 ns at fast_hot and 5.4 ns at slow_cold against
+       the 3.5 ns the loop was fitted for (62.1 dB behavioural at slow_cold).
+     - The rppd and cmim corners and the inverters' trip points after the RC
+       nodes. Balanced inverters widened the spread (attempt 1).
+     - Delay resistors from 31 to 25 kOhm, so d follows clk by 2.0 to 4.6 ns
+       and the loop delay stays under 0.2 Ts (63.6 dB behavioural at
+       slow_cold).
+   * - dac
+     - psrr about 5 dB and noise 172 to 191 uVrms in the first cut.
+     - Weak-inversion cells and a gate filter whose resistor pulled the
+       P-cell gate off vdd.
+     - Strong-inversion cells, no gate filter, replica reference at four
+       times the cell current (design review items 15 and 24).
+   * - dac
+     - Reference op-amp mirror in triode at slow_hot, loop gain 43 dB, and
+       the loop opened with currents from the constant-gm bias.
+     - 0.76 V of vgs with 0.31 V across the device, and the bias rises 15%
+       hot while vcn followed the reference.
+     - Mirror devices as copies of the N unit, tail, vcp and vcn derived from
+       the reference current with a small start-up share from ibias.
+   * - dac
+     - psrr 43 dB at tt, attempts 1 and 2 of the first rebuild.
+     - The op-amp output pg crossed from a vss-referenced mirror, and the
+       replica switches' gate-drain capacitance injected ripple that only the
+       on side cancelled.
+     - Regulated cascodes, then one off-switch copy on the N master. 48.8 dB
+       at tt nominal.
+   * - dac
+     - psrr 19 to 29 dB at slow_hot and 35 to 37 dB at fast_hot (attempt 3).
+     - vcp sits 0.36 V above vss at slow_hot, its feed leaves saturation and
+       vcp moves 35 mV/V.
+     - See the next row.
+   * - dac
+     - psrr 24 to 48 dB at slow_hot over 20 samples (attempt 4).
+     - Telescopic reference op-amp with both mirror sides on vdd, 160/8 um P
+       units, vcn stack in saturation. tt then met (49.1 to 59.9 dB). At
+       slow_hot the worst sample's DAC currents equal the nominal one's: ib1
+       ripples 12 mV/V at 100 kHz and op-amp 1's mismatch turns its tail
+       ripple into 4.6 mV/V at its input.
+     - Continued in the bias block (next rows).
+   * - dac bench
+     - vref printed pm_deg of 207 to 236 deg after the op-amp change.
+     - The op-amp's common-mode gain flipped the sign of the single-injection
+       reading.
+     - Two ac runs (vref, then a current into rref) solved for the true loop
+       gain, and no figure when the loop starts away from 0 deg.
+   * - psrr and noise benches
+     - Figures printed at slow_cold from an operating point with int1 at 4
+       mV.
+     - The op-amp and the reference loop each have a state near zero current.
+     - The benches print a figure only with the virtual grounds within 50 mV
+       of vcm and rref within 5 mV of vref, start from a .nodeset, and the
+       servo carries 20 kOhm.
+   * - integrator1 layout
+     - DRC M1.b at the guard-ring corners, V2.a and M2.b at repeated drops,
+       pSD and EXTB at close small resistors.
+     - Abutting tap PCells leave a notch, drops of one net landed 0.06 um
+       apart, resistors on a 3 um pitch.
+     - A Metal1 frame over each ring, drops on the first or 0.6 um from it,
+       small resistors at their width plus 2 um.
+   * - integrator1 layout
+     - LVS refused the ideal wire loads.
+     - cparasitic can't be drawn.
+     - The wire loads were removed once the block was drawn.
+   * - integrator1 layout
+     - xp to xn 43 fF, outp to outn 40 fF, Rin C1 2.7% above nominal.
+     - Trunks of paired nets ran side by side for 100 um, and the floating
+       trim node t3 coupled into C1.
+     - Trunks next to their terminals, trim switches in their own row under
+       C1. Rin C1 1.1 to 1.9% above nominal (row time_constant, within 4%).
+   * - integrator1 layout
+     - psrr at tt 47.7 and 50.3 dB in the two states against 49.1 dB on the
+       schematic.
+     - Uneven coupling from rippling nets into the two virtual grounds (5 to
+       10 fF).
+     - Virtual-ground rails next to static lines only, error pair on both
+       sides of the input pair.
+   * - quantizer layout
+     - LVS: both ends of every rppd open.
+     - The far head of a rotated rppd was placed 0.56 um short.
+     - Head position corrected.
+   * - quantizer layout
+     - DRC CntB, pSD.b, M1.d, M3.d, M4.d and TM1.a.
+     - Overlapping tap strips merged their contacts, small pads under the
+       minimum area, a contact strip past the MIM plate.
+     - Ring sides clear of the tap row, taller pads, via stack pads 0.3 by
+       0.5 um, contacts inside the plate.
+   * - quantizer layout
+     - Clock to d 6.6 ns at tt and an offset above 30 mV on the first
+       extraction.
+     - Delay nodes ran in parallel for 50 to 120 um, and clki coupled 5.6 fF
+       into san against 0.8 fF into sap.
+     - Items in list order with resistor ends facing their neighbours, paired
+       nets between vss shields with equal lengths, mirrored right halves,
+       split latch tail.
