@@ -1,0 +1,282 @@
+import sys
+from pathlib import Path
+
+import pya
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+from draw import Drawing, snap  # noqa: E402
+
+SCHEMATIC = HERE.parent / "ip" / "quantizer.spice"
+PORTS = ["inp", "inn", "clk", "d", "db", "ibias", "ik0", "vdd", "vss"]
+
+# placement, left to right; a name with a suffix is one unit of a split device
+GROUPS = [
+    ["xrp1", "ring", "xmtail1", "xmp1.0", "xmp2.0", "xmp2.1", "xmp1.1", "xmtail2", "ring", "xrp2", "xrdeg", "xmbias"],
+    ["xmk0pd", "xmk0p", "xmk0s", "xmk0a", "xmk0b", "xmk0c", "xmk0d", "xmk0e", "xmk0dd", "xmk0n", "xmk0nd"],
+    ["xmc1n", "xmc1p", "xmc2n", "xmc2p"],
+    ["xms9", "xms7", "xms5", "ring", "xms3", "xms1", "xms0", "xms2", "xms4", "ring", "xms6", "xms8", "xms10"],
+    ["xmb1n", "xmb1p", "xmb3n", "xmb3p", "xmb2n", "xmb2p", "xmb4n", "xmb4p"],
+    ["xmr1p", "xmr2p", "xmr1n", "xmr2n", "xmr3p", "xmr4p", "xmr3n", "xmr4n"],
+    ["xmd1n", "xmd1p", "xrd1", "xcd1", "xmd2n", "xmd2p", "xmd3n", "xmd3p", "xrd2", "xcd2", "xmd4n", "xmd4p"],
+    ["xmk1n", "xmk1p", "xmk2n", "xmk2p", "xmf1n", "xmf1p", "xmf2n", "xmf2p", "xmf3n", "xmf3p", "xmf4n", "xmf4p",
+     "xmf5n", "xmf5p", "xmf6n", "xmf6p", "xmf7n", "xmf7p", "xmf8n", "xmf8p"],
+    ["xmo1n", "xmo1p", "xmo2n", "xmo2p", "xmo5n", "xmo5p", "xmo6n", "xmo6p", "xmo3n", "xmo3p", "xmo4n", "xmo4p"],
+]
+# the input pair is drawn as two units each, in the order A B B A
+UNITS = {"xmp1": 2, "xmp2": 2}
+
+GAP = 0.5
+CLEAR = 0.35
+TRACK_PITCH = 0.5
+TRACK_WIDTH = 0.26
+SUPPLY_WIDTH = 1.0
+# rows: nmos actives start at y = 0, the substrate tie strip lies below them
+PTAP_Y = -1.7
+RESISTOR_Y = 1.0
+CAPACITOR_Y = 0.6
+
+
+def read_devices(path):
+    devices = {}
+    for line in path.read_text().replace("\n+", " ").splitlines():
+        words = line.split(";")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        if nets[-1] != "cparasitic":
+            devices[words[0]] = (nets[-1], nets[:-1], params)
+    return devices
+
+
+def micron(text):
+    return float(text.rstrip("u"))
+
+
+class Block:
+    """Devices in two rows with a routing channel between; the pmos row is drawn in a cell of its own
+    at y = 0 and moved above the channel once the channel's height is known."""
+
+    def __init__(self, layout, devices):
+        self.layout = layout
+        self.devices = devices
+        self.top_cell = layout.create_cell("quantizer")
+        self.p_cell = layout.create_cell("quantizer_prow")
+        self.draw = {"n": Drawing(layout, self.top_cell), "p": Drawing(layout, self.p_cell)}
+        self.pins = []
+        self.columns = {"n": [], "p": []}
+        self.cursor = {"n": 0.0, "p": 0.0}
+        self.rail = {"n": [], "p": []}
+        self.height = {"n": 0.0, "p": 0.0}
+        self.rings = []
+        self.straps = []
+
+    # placement
+
+    def free_x(self, row, x, columns):
+        """The first x from x on at which none of the columns meets a pin column of the other row."""
+        other = self.columns["p" if row == "n" else "n"]
+        for _ in range(1000):
+            clash = [end - low for start, end in other for low, high in columns if x + low < end and x + high > start]
+            if not clash:
+                return x
+            x = max(clash) + 0.01
+        raise RuntimeError("no free column")
+
+    def place(self, row, width, columns, draw_at):
+        x = snap(self.free_x(row, self.cursor[row], columns))
+        self.columns[row] += [(x + low, x + high) for low, high in columns]
+        self.cursor[row] = x + width + GAP
+        draw_at(x)
+        return x
+
+    def pin(self, net, x, y, row):
+        self.pins.append((net, x, y, row))
+
+    # devices
+
+    def mos(self, name):
+        base = name.split(".")[0]
+        model, (drain, gate, source, _), params = self.devices[base]
+        kind = "nmos" if "nmos" in model else "pmos"
+        row = kind[0]
+        units = UNITS.get(base, 1)
+        fingers = int(params.get("ng", 1)) // units
+        values = {"w": f"{micron(params['w']) / units:g}u", "l": params["l"], "ng": fingers}
+        draw = self.draw[row]
+        probe = self.layout.create_cell(kind, "SG13_dev", values)
+        strips = [(box.left + box.right) / 2 for box in draw.shapes_of(probe, "Metal1")]
+        poly = draw.shapes_of(probe, "GatPoly")
+        height = draw.shapes_of(probe, "Activ")[0].height()
+        gate_x = strips[-1] + 0.5
+        extent = gate_x + 0.15
+
+        def draw_at(x):
+            draw.pcell(kind, values, x, 0.0)
+            edge, side = (height, 1) if row == "n" else (0.0, -1)
+
+            # gate bar and contact on the channel side
+            draw.box("GatPoly", x + poly[0].left, edge + side * 0.18, x + extent, edge + side * 0.65)
+            gy = edge + side * 0.5
+            draw.square("Cont", x + gate_x, gy, 0.16)
+            draw.box("Metal1", x + gate_x - 0.13, gy - 0.2, x + gate_x + 0.13, gy + 0.2)
+            draw.via_stack(x + gate_x, gy, "Metal1", "Metal2")
+            self.pin(gate, x + gate_x, gy, row)
+
+            # sources and drains, the supply ones straight to the rail
+            rail = {"n": "vss", "p": "vdd"}[row]
+            vy = edge - side * (0.25 if height >= 0.5 else height / 2)
+            for index, strip in enumerate(strips):
+                net = source if index % 2 == 0 else drain
+                if net == rail:
+                    self.rail[row].append((x + strip, 0.0 if row == "n" else height))
+                else:
+                    draw.via_stack(x + strip, vy, "Metal1", "Metal2")
+                    self.pin(net, x + strip, vy, row)
+            self.height[row] = max(self.height[row], height + (0.7 if row == "n" else 0.0))
+
+        self.place(row, extent, [(-CLEAR, extent + CLEAR)], draw_at)
+
+    def resistor(self, name):
+        _, nets, params = self.devices[name]
+        length = micron(params["l"])
+        heads = (length + 0.89, 0.33)
+        draw = self.draw["n"]
+
+        def draw_at(x):
+            # lying along the row, turned by 90 degrees
+            draw.pcell("rppd", {"w": params["w"], "l": params["l"], "b": "0"}, x + length + 0.61, RESISTOR_Y, rotation=1)
+            for net, head in zip(nets, heads):
+                draw.via_stack(x + head, RESISTOR_Y + 0.25, "Metal1", "Metal2")
+                self.pin(net, x + head, RESISTOR_Y + 0.25, "n")
+            self.height["n"] = max(self.height["n"], RESISTOR_Y + 0.7)
+
+        self.place("n", length + 1.22, [(head - CLEAR, head + CLEAR) for head in heads], draw_at)
+
+    def capacitor(self, name):
+        _, (top, bottom), params = self.devices[name]
+        side = micron(params["w"])
+        draw = self.draw["n"]
+
+        def draw_at(x):
+            origin, middle = x + 2.0, CAPACITOR_Y + side / 2
+            draw.pcell("cmim", {"w": params["w"], "l": params["l"]}, origin, CAPACITOR_Y)
+
+            # bottom plate through a Metal5 tab on the left
+            draw.box("Metal5", x + 0.2, middle - 0.5, origin - 0.5, middle + 0.5)
+            draw.via_stack(x + 0.6, middle, "Metal2", "Metal5")
+            self.pin(bottom, x + 0.6, middle, "n")
+
+            # top plate out to the right, down through TopVia1 onto a Metal5 pad of its own
+            reach = origin + side + 2.0
+            draw.box("TopMetal1", origin + side - 1.0, middle - 0.82, reach + 1.0, middle + 0.82)
+            draw.box("Metal5", reach - 0.6, middle - 0.6, reach + 0.6, middle + 0.6)
+            draw.square("TopVia1", reach, middle, 0.42)
+            draw.via_stack(reach, middle, "Metal2", "Metal5")
+            self.pin(top, reach, middle, "n")
+            self.height["n"] = max(self.height["n"], CAPACITOR_Y + side + 0.6)
+
+        self.place("n", side + 5.0, [(0.6 - CLEAR, 0.6 + CLEAR), (side + 4.0 - CLEAR, side + 4.0 + CLEAR)], draw_at)
+
+    def build(self):
+        for group in GROUPS:
+            start = max(self.cursor.values())
+            # a supply strap column opens every group
+            self.straps.append(start + 0.5)
+            self.cursor = {"n": start + 1.0, "p": start + 1.0}
+            sides = []
+            for name in group:
+                if name == "ring":
+                    sides.append(self.place("n", 1.0, [], lambda x: None))
+                    if len(sides) == 2:
+                        self.rings.append((sides[0], sides[1] + 1.0))
+                        sides = []
+                elif name.startswith("xr"):
+                    self.resistor(name)
+                elif name.startswith("xc"):
+                    self.capacitor(name)
+                else:
+                    self.mos(name)
+        self.right = max(self.cursor.values()) + 0.5
+        self.finish()
+
+    # rails, wells, channel and ports
+
+    def finish(self):
+        n, p = self.draw["n"], self.draw["p"]
+        left, right = -1.0, self.right
+
+        # substrate ties under the nmos row, guard rings around the input pair and the latch
+        n.tap_strip("ptap1", left, right, PTAP_Y)
+        for x, y in self.rail["n"]:
+            n.box("Metal1", x - 0.08, PTAP_Y + 0.5, x + 0.08, y + 0.1)
+        ring_top = self.height["n"] + 0.4
+        for x0, x1 in self.rings:
+            n.guard_ring("ptap1", x0 + 1.0, PTAP_Y + 1.0, x1 - 1.0, ring_top)
+        self.height["n"] = max(self.height["n"], ring_top + 1.0)
+
+        # nwell ties above the pmos row
+        ntap_y = self.height["p"] + 0.7
+        p.tap_strip("ntap1", left, right, ntap_y)
+        for x, y in self.rail["p"]:
+            p.box("Metal1", x - 0.08, y - 0.1, x + 0.08, ntap_y + 0.5)
+        p.box("NWell", left - 0.5, -0.31, right + 0.5, ntap_y + 1.5)
+
+        # channel: vss at the bottom, vdd at the top, the signal tracks between
+        nets = {}
+        for net, x, y, row in self.pins:
+            nets.setdefault(net, []).append(x)
+        ends, track_of = [], {}
+        for net in sorted(set(nets) - {"vss", "vdd"}, key=lambda net: min(nets[net])):
+            low = min(nets[net])
+            free = [index for index, end in enumerate(ends) if end + 0.8 < low]
+            index = free[0] if free else len(ends)
+            if not free:
+                ends.append(0.0)
+            ends[index] = max(nets[net])
+            track_of[net] = index
+        bottom = self.height["n"] + 0.8
+        level = {"vss": bottom + SUPPLY_WIDTH / 2}
+        for net, index in track_of.items():
+            level[net] = bottom + SUPPLY_WIDTH + 0.45 + index * TRACK_PITCH
+        level["vdd"] = bottom + SUPPLY_WIDTH + 0.45 + len(ends) * TRACK_PITCH + 0.3 + SUPPLY_WIDTH / 2
+        p_base = snap(level["vdd"] + SUPPLY_WIDTH / 2 + 1.2)
+        self.top_cell.insert(pya.DCellInstArray(self.p_cell.cell_index(), pya.DTrans(0, False, 0.0, p_base)))
+
+        for net, y in level.items():
+            if net in ("vss", "vdd"):
+                n.box("Metal3", left, y - SUPPLY_WIDTH / 2, right, y + SUPPLY_WIDTH / 2)
+            else:
+                n.wire("Metal3", min(nets[net]) - 0.05, y, max(nets[net]) + 0.05, y, TRACK_WIDTH)
+        for net, x, y, row in self.pins:
+            y = y if row == "n" else y + p_base
+            n.wire("Metal2", x, y, x, level[net], 0.2)
+            n.via_stack(x, level[net], "Metal2", "Metal3")
+
+        # straps from the rails to the supply tracks
+        for x in self.straps:
+            n.via_stack(x, PTAP_Y + 0.5, "Metal1", "Metal2")
+            n.wire("Metal2", x, PTAP_Y + 0.5, x, level["vss"], 0.2)
+            n.via_stack(x, level["vss"], "Metal2", "Metal3")
+            rail = p_base + ntap_y + 0.5
+            n.via_stack(x, rail, "Metal1", "Metal2")
+            n.wire("Metal2", x, level["vdd"], x, rail, 0.2)
+            n.via_stack(x, level["vdd"], "Metal2", "Metal3")
+
+        for port in PORTS:
+            x = min(nets[port]) if port in nets else left + 1.0
+            n.label("Metal3", x, level[port], port)
+
+
+def main():
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    Block(layout, read_devices(SCHEMATIC)).build()
+    for cell in list(layout.each_cell()):
+        if cell.name != "quantizer" and cell.parent_cells() == 0 and cell.name != "quantizer_prow":
+            layout.delete_cell(cell.cell_index())
+    layout.write(output)
+
+
+main()
