@@ -1,7 +1,7 @@
 import pya
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "Activ": (1, 0), "pSD": (14, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0),
     "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
@@ -42,8 +42,11 @@ class Drawing:
     def via_stack(self, x, y, bottom, top, vertical=True):
         """Vias from metal bottom up to metal top at (x, y), with a landing pad on each metal between."""
         low, high = METALS.index(bottom), METALS.index(top)
-        across, along = (PAD_SIDE, PAD_END) if vertical else (PAD_END, PAD_SIDE)
         for level in range(low, high + 1):
+            # pads between two vias stand alone, so they are sized for the minimum area
+            across, along = (PAD_SIDE, PAD_END) if level in (low, high) else (0.3, 0.5)
+            if not vertical:
+                across, along = along, across
             self.box(METALS[level], x - across / 2, y - along / 2, x + across / 2, y + along / 2)
         for level in range(low, high):
             self.square(VIAS[level], x, y, VIA)
@@ -70,10 +73,16 @@ class Drawing:
         self.pcell(kind, {"w": f"{snap(x1 - x0):.3f}u", "l": "1u"}, x0, y)
         self.box("Metal1", x0 + 0.08, y + 0.03, x1 - 0.08, y + 0.97)
 
-    def guard_ring(self, kind, x0, y0, x1, y1):
-        """Four tap strips 1 um wide whose inner edge is the box (x0, y0, x1, y1)."""
-        self.tap_strip(kind, x0 - 1, x1 + 1, y0 - 1)
+    def guard_ring(self, kind, x0, y0, x1, y1, bottom=True):
+        """Tap strips 1 um wide around the box (x0, y0, x1, y1), closed in Metal1; bottom=False leaves
+        the lower side to a tap row that is already there."""
+        if bottom:
+            self.tap_strip(kind, x0 - 1, x1 + 1, y0 - 1)
         self.tap_strip(kind, x0 - 1, x1 + 1, y1)
+        # the sides stop 0.3 um short of the strips, because the contact rows of two taps
+        # that abut would come closer than the contact spacing
         for left in (x0 - 1, x1):
-            self.pcell(kind, {"w": "1u", "l": f"{snap(y1 - y0):.3f}u"}, left, y0)
+            self.pcell(kind, {"w": "1u", "l": f"{snap(y1 - y0 - 0.6):.3f}u"}, left, y0 + 0.3)
             self.box("Metal1", left + 0.08, y0 - 0.5, left + 0.92, y1 + 0.5)
+            if kind == "ptap1":
+                self.box("pSD", left - 0.03, y0 - 0.1, left + 1.03, y1 + 0.1)

@@ -133,6 +133,9 @@ class Block:
                     self.rail[row].append((x + strip, 0.0 if row == "n" else height))
                 else:
                     draw.via_stack(x + strip, vy, "Metal1", "Metal2")
+                    if height < 0.6:
+                        # a narrow strip and its pad fall short of the Metal1 minimum area
+                        draw.box("Metal1", x + strip - 0.105, vy - 0.23, x + strip + 0.105, vy + 0.23)
                     self.pin(net, x + strip, vy, row)
             self.height[row] = max(self.height[row], height + (0.7 if row == "n" else 0.0))
 
@@ -213,7 +216,7 @@ class Block:
             n.box("Metal1", x - 0.08, PTAP_Y + 0.5, x + 0.08, y + 0.1)
         ring_top = self.height["n"] + 0.4
         for x0, x1 in self.rings:
-            n.guard_ring("ptap1", x0 + 1.0, PTAP_Y + 1.0, x1 - 1.0, ring_top)
+            n.guard_ring("ptap1", x0 + 1.0, PTAP_Y + 1.0, x1 - 1.0, ring_top, bottom=False)
         self.height["n"] = max(self.height["n"], ring_top + 1.0)
 
         # nwell ties above the pmos row
