@@ -15,7 +15,7 @@ GROUPS = [
     ["xrp1", "ring", "xmtail1", "xmp1.0", "xmp2.0", "xmp2.1", "xmp1.1", "xmtail2", "ring", "xrp2", "xrdeg", "xmbias"],
     ["xmk0pd", "xmk0p", "xmk0s", "xmk0a", "xmk0b", "xmk0c", "xmk0d", "xmk0e", "xmk0dd", "xmk0n", "xmk0nd"],
     ["xmc1n", "xmc1p", "xmc2n", "xmc2p"],
-    ["xms9", "xms7", "xms5", "ring", "xms3", "xms1", "xms0", "xms2", "xms4", "ring", "xms6", "xms8", "xms10"],
+    ["xms9", "xms7", "xms5", "ring", "xms3", "xms1", "xms0.0", "xms0.1", "xms2", "xms4", "ring", "xms6", "xms8", "xms10"],
     ["xmb1n", "xmb1p", "xmb3n", "xmb3p", "xmb2n", "xmb2p", "xmb4n", "xmb4p"],
     ["xmr1p", "xmr2p", "xmr1n", "xmr2n", "xmr3p", "xmr4p", "xmr3n", "xmr4n"],
     ["xmd1n", "xmd1p", "xrd1", "xcd1", "xmd2n", "xmd2p", "xmd3n", "xmd3p", "xrd2", "xcd2", "xmd4n", "xmd4p"],
@@ -23,14 +23,20 @@ GROUPS = [
      "xmf5n", "xmf5p", "xmf6n", "xmf6p", "xmf7n", "xmf7p", "xmf8n", "xmf8p"],
     ["xmo1n", "xmo1p", "xmo2n", "xmo2p", "xmo5n", "xmo5p", "xmo6n", "xmo6p", "xmo3n", "xmo3p", "xmo4n", "xmo4p"],
 ]
-# the input pair is drawn as two units each, in the order A B B A
-UNITS = {"xmp1": 2, "xmp2": 2}
+# the input pair is drawn as two units each, in the order A B B A; the latch tail is split
+# so that its clock gate lies next to neither input
+UNITS = {"xmp1": 2, "xmp2": 2, "xms0": 2}
+# right halves of the symmetric groups, drawn as mirror images of their left halves
+MIRRORED = {"xmp2.1", "xmp1.1", "xmtail2", "xrp2", "xmk0n", "xmk0nd", "xms0.1", "xms2", "xms4", "xms6", "xms8", "xms10"}
 
 GAP = 0.5
 CLEAR = 0.35
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.26
 SUPPLY_WIDTH = 1.0
+# the preamp and latch outputs run in pairs between vss shields on the lowest tracks
+PAIRS = [("pon", "pop"), ("san", "sap"), ("x1", "x2"), ("tailp", "tailn")]
+SHIELDED = 3 * len(PAIRS) + 1
 # rows: nmos actives start at y = 0, the substrate tie strip lies below them
 PTAP_Y = -1.7
 RESISTOR_Y = 1.0
@@ -71,6 +77,7 @@ class Block:
         self.height = {"n": 0.0, "p": 0.0}
         self.rings = []
         self.straps = []
+        self.last = 0.0
 
     # placement
 
@@ -85,7 +92,10 @@ class Block:
         raise RuntimeError("no free column")
 
     def place(self, row, width, columns, draw_at):
-        x = snap(self.free_x(row, self.cursor[row], columns))
+        # never left of the item before, so that the two rows keep the order of the list
+        x = max(self.cursor[row], self.last)
+        x = snap(self.free_x(row, x, columns))
+        self.last = x
         self.columns[row] += [(x + low, x + high) for low, high in columns]
         self.cursor[row] = x + width + GAP
         draw_at(x)
@@ -102,22 +112,30 @@ class Block:
         kind = "nmos" if "nmos" in model else "pmos"
         row = kind[0]
         units = UNITS.get(base, 1)
-        fingers = int(params.get("ng", 1)) // units
+        fingers = max(1, int(params.get("ng", 1)) // units)
         values = {"w": f"{micron(params['w']) / units:g}u", "l": params["l"], "ng": fingers}
         draw = self.draw[row]
         probe = self.layout.create_cell(kind, "SG13_dev", values)
         strips = [(box.left + box.right) / 2 for box in draw.shapes_of(probe, "Metal1")]
         poly = draw.shapes_of(probe, "GatPoly")
         height = draw.shapes_of(probe, "Activ")[0].height()
-        gate_x = strips[-1] + 0.5
-        extent = gate_x + 0.15
+        nets = [source if index % 2 == 0 else drain for index in range(len(strips))]
+        extent = strips[-1] + 0.65
+
+        # a mirrored device has its gate contact on the left and its strips in reverse order
+        if name in MIRRORED:
+            origin, gate_x, nets = 0.5, 0.15, nets[::-1]
+            bar = (0.0, origin + poly[-1].right)
+        else:
+            origin, gate_x = 0.0, strips[-1] + 0.5
+            bar = (poly[0].left, extent)
 
         def draw_at(x):
-            draw.pcell(kind, values, x, 0.0)
+            draw.pcell(kind, values, x + origin, 0.0)
             edge, side = (height, 1) if row == "n" else (0.0, -1)
 
             # gate bar and contact on the channel side
-            draw.box("GatPoly", x + poly[0].left, edge + side * 0.18, x + extent, edge + side * 0.65)
+            draw.box("GatPoly", x + bar[0], edge + side * 0.18, x + bar[1], edge + side * 0.65)
             gy = edge + side * 0.5
             draw.square("Cont", x + gate_x, gy, 0.16)
             draw.box("Metal1", x + gate_x - 0.13, gy - 0.2, x + gate_x + 0.13, gy + 0.2)
@@ -127,16 +145,16 @@ class Block:
             # sources and drains, the supply ones straight to the rail
             rail = {"n": "vss", "p": "vdd"}[row]
             vy = edge - side * (0.25 if height >= 0.5 else height / 2)
-            for index, strip in enumerate(strips):
-                net = source if index % 2 == 0 else drain
+            for strip, net in zip(strips, nets):
+                strip += x + origin
                 if net == rail:
-                    self.rail[row].append((x + strip, 0.0 if row == "n" else height))
+                    self.rail[row].append((strip, 0.0 if row == "n" else height))
                 else:
-                    draw.via_stack(x + strip, vy, "Metal1", "Metal2")
+                    draw.via_stack(strip, vy, "Metal1", "Metal2")
                     if height < 0.6:
                         # a narrow strip and its pad fall short of the Metal1 minimum area
-                        draw.box("Metal1", x + strip - 0.105, vy - 0.23, x + strip + 0.105, vy + 0.23)
-                    self.pin(net, x + strip, vy, row)
+                        draw.box("Metal1", strip - 0.105, vy - 0.23, strip + 0.105, vy + 0.23)
+                    self.pin(net, strip, vy, row)
             self.height[row] = max(self.height[row], height + (0.7 if row == "n" else 0.0))
 
         self.place(row, extent, [(-CLEAR, extent + CLEAR)], draw_at)
@@ -144,7 +162,7 @@ class Block:
     def resistor(self, name):
         _, nets, params = self.devices[name]
         length = micron(params["l"])
-        heads = (length + 0.89, 0.33)
+        heads = (0.33, length + 0.89)[::-1 if name in MIRRORED else 1]
         draw = self.draw["n"]
 
         def draw_at(x):
@@ -226,24 +244,35 @@ class Block:
             p.box("Metal1", x - 0.08, y - 0.1, x + 0.08, ntap_y + 0.5)
         p.box("NWell", left - 0.5, -0.31, right + 0.5, ntap_y + 1.5)
 
-        # channel: vss at the bottom, vdd at the top, the signal tracks between
+        # channel: vss at the bottom, vdd at the top, the signal tracks between. Each pair of
+        # differential nets runs between two vss shields, so that both see the same load; the
+        # clock on the track next to one latch output made an offset of more than 30 mV.
         nets = {}
         for net, x, y, row in self.pins:
             nets.setdefault(net, []).append(x)
-        ends, track_of = [], {}
-        for net in sorted(set(nets) - {"vss", "vdd"}, key=lambda net: min(nets[net])):
+        ends, track_of, partner = [], {}, {}
+        for index, (first, second) in enumerate(PAIRS):
+            track_of.update({first: 3 * index + 1, second: 3 * index + 2})
+            partner.update({first: second, second: first})
+        for net in sorted(set(nets) - {"vss", "vdd"} - set(partner), key=lambda net: min(nets[net])):
             low = min(nets[net])
             free = [index for index, end in enumerate(ends) if end + 0.8 < low]
             index = free[0] if free else len(ends)
             if not free:
                 ends.append(0.0)
             ends[index] = max(nets[net])
-            track_of[net] = index
+            track_of[net] = index + SHIELDED
         bottom = self.height["n"] + 0.8
         level = {"vss": bottom + SUPPLY_WIDTH / 2}
         for net, index in track_of.items():
             level[net] = bottom + SUPPLY_WIDTH + 0.45 + index * TRACK_PITCH
-        level["vdd"] = bottom + SUPPLY_WIDTH + 0.45 + len(ends) * TRACK_PITCH + 0.3 + SUPPLY_WIDTH / 2
+        tracks = len(ends) + SHIELDED
+        level["vdd"] = bottom + SUPPLY_WIDTH + 0.45 + tracks * TRACK_PITCH + 0.3 + SUPPLY_WIDTH / 2
+        shields = [bottom + SUPPLY_WIDTH + 0.45 + index * TRACK_PITCH for index in range(0, SHIELDED, 3)]
+        for y in shields:
+            n.wire("Metal3", left, y, right, y, TRACK_WIDTH)
+        for x in (left, right - 0.6):
+            n.box("Metal3", x, level["vss"], x + 0.6, shields[-1])
         p_base = snap(level["vdd"] + SUPPLY_WIDTH / 2 + 1.2)
         self.top_cell.insert(pya.DCellInstArray(self.p_cell.cell_index(), pya.DTrans(0, False, 0.0, p_base)))
 
@@ -251,7 +280,8 @@ class Block:
             if net in ("vss", "vdd"):
                 n.box("Metal3", left, y - SUPPLY_WIDTH / 2, right, y + SUPPLY_WIDTH / 2)
             else:
-                n.wire("Metal3", min(nets[net]) - 0.05, y, max(nets[net]) + 0.05, y, TRACK_WIDTH)
+                span = nets[net] + nets.get(partner.get(net), [])
+                n.wire("Metal3", min(span) - 0.05, y, max(span) + 0.05, y, TRACK_WIDTH)
         for net, x, y, row in self.pins:
             y = y if row == "n" else y + p_base
             n.wire("Metal2", x, y, x, level[net], 0.2)
