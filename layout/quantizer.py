@@ -10,36 +10,43 @@ from draw import Drawing, snap  # noqa: E402
 SCHEMATIC = HERE.parent / "ip" / "quantizer.spice"
 PORTS = ["inp", "inn", "clk", "d", "db", "ibias", "ik0", "vdd", "vss"]
 
-# placement, left to right; a name with a suffix is one unit of a split device
+# placement, left to right; a name with a suffix is one unit of a split device. The clock
+# path runs from the left through the delay line into the flip-flop, and the decision path
+# from the right through the latch into it, so that q stays short; clki to the latch and d to
+# the k0 switches are the long nets.
 GROUPS = [
-    ["xrp1", "ring", "xmtail1", "xmp1.0", "xmp2.0", "xmp2.1", "xmp1.1", "xmtail2", "ring", "xrp2", "xrdeg", "xmbias"],
-    ["xmk0pd", "xmk0p", "xmk0s", "xmk0a", "xmk0b", "xmk0c", "xmk0d", "xmk0e", "xmk0dd", "xmk0n", "xmk0nd"],
     ["xmc1n", "xmc1p", "xmc2n", "xmc2p"],
-    ["xms9", "xms7", "xms5", "ring", "xms3", "xms1", "xms0.0", "xms0.1", "xms2", "xms4", "ring", "xms6", "xms8", "xms10"],
-    ["xmb1n", "xmb1p", "xmb3n", "xmb3p", "xmb2n", "xmb2p", "xmb4n", "xmb4p"],
-    ["xmr1p", "xmr2p", "xmr1n", "xmr2n", "xmr3p", "xmr4p", "xmr3n", "xmr4n"],
     ["xmd1n", "xmd1p", "xrd1", "xcd1", "xmd2n", "xmd2p", "xmd3n", "xmd3p", "xrd2", "xcd2", "xmd4n", "xmd4p"],
-    ["xmk1n", "xmk1p", "xmk2n", "xmk2p", "xmf1n", "xmf1p", "xmf2n", "xmf2p", "xmf3n", "xmf3p", "xmf4n", "xmf4p",
-     "xmf5n", "xmf5p", "xmf6n", "xmf6p", "xmf7n", "xmf7p", "xmf8n", "xmf8p"],
-    ["xmo1n", "xmo1p", "xmo2n", "xmo2p", "xmo5n", "xmo5p", "xmo6n", "xmo6p", "xmo3n", "xmo3p", "xmo4n", "xmo4p"],
+    ["xmo2n", "xmo2p", "xmo4n", "xmo4p", "xmo5n", "xmo5p", "xmo6n", "xmo6p", "xmo1n", "xmo1p", "xmo3n", "xmo3p"],
+    ["xmf7n", "xmf7p", "xmf6n", "xmf6p", "xmf8n", "xmf8p", "xmf5n", "xmf5p", "xmk1n", "xmk1p", "xmk2n", "xmk2p",
+     "xmf4n", "xmf4p", "xmf3n", "xmf3p", "xmf2n", "xmf2p", "xmf1n", "xmf1p"],
+    ["xmr1p", "xmr2p", "xmr1n", "xmr2n", "xmr3p", "xmr4p", "xmr3n", "xmr4n"],
+    ["xmb3n", "xmb3p", "xmb1n", "xmb1p", "xmb2p", "xmb2n", "xmb4p", "xmb4n"],
+    ["xms9", "xms7", "xms5", "ring", "xms3", "xms1", "xms0.0", "xms0.1", "xms2", "xms4", "ring", "xms6", "xms8", "xms10"],
+    ["xmk0pd", "xmk0p", "xmk0s", "xmk0a", "xmk0b", "xmk0c", "xmk0d", "xmk0e", "xmk0dd", "xmk0n", "xmk0nd"],
+    ["xrp1", "ring", "xmtail1", "xmp1.0", "xmp2.0", "xmp2.1", "xmp1.1", "xmtail2", "ring", "xrp2", "xrdeg", "xmbias"],
 ]
 # the input pair is drawn as two units each, in the order A B B A; the latch tail is split
 # so that its clock gate lies next to neither input
 UNITS = {"xmp1": 2, "xmp2": 2, "xms0": 2}
 # right halves of the symmetric groups, drawn as mirror images of their left halves
-MIRRORED = {"xmp2.1", "xmp1.1", "xmtail2", "xrp2", "xmk0n", "xmk0nd", "xms0.1", "xms2", "xms4", "xms6", "xms8", "xms10"}
+MIRRORED = {"xmb2p", "xmb2n", "xmb4p", "xmb4n", "xmp2.1", "xmp1.1", "xmtail2", "xrp2", "xmk0n", "xmk0nd", "xms0.1", "xms2", "xms4", "xms6", "xms8", "xms10"}
 
 GAP = 0.5
 CLEAR = 0.35
-TRACK_PITCH = 0.5
+# a wide pitch, because neighbouring tracks coupled up to 6 fF into the delay line
+TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.26
 SUPPLY_WIDTH = 1.0
 # the preamp and latch outputs run in pairs between vss shields on the lowest tracks
-PAIRS = [("pon", "pop"), ("san", "sap"), ("x1", "x2"), ("tailp", "tailn")]
+PAIRS = [("pon", "pop"), ("san", "sap"), ("setp", "resetp"), ("setn", "resetn")]
 SHIELDED = 3 * len(PAIRS) + 1
 # rows: nmos actives start at y = 0, the substrate tie strip lies below them
 PTAP_Y = -1.7
-RESISTOR_Y = 1.0
+# nmos actives end at NMOS_TOP, next to the channel, so that short devices need no long
+# wires up to it; resistors and capacitor contacts sit at the same height
+NMOS_TOP = 6.0
+RESISTOR_Y = NMOS_TOP - 0.7
 CAPACITOR_Y = 0.6
 
 
@@ -91,11 +98,12 @@ class Block:
             x = max(clash) + 0.01
         raise RuntimeError("no free column")
 
-    def place(self, row, width, columns, draw_at):
-        # never left of the item before, so that the two rows keep the order of the list
+    def place(self, row, width, columns, draw_at, passive=False):
+        # never left of the item before, so that the two rows keep the order of the list;
+        # nothing is drawn over a resistor or capacitor of the list before it
         x = max(self.cursor[row], self.last)
         x = snap(self.free_x(row, x, columns))
-        self.last = x
+        self.last = x + width + GAP if passive else x
         self.columns[row] += [(x + low, x + high) for low, high in columns]
         self.cursor[row] = x + width + GAP
         draw_at(x)
@@ -131,8 +139,9 @@ class Block:
             bar = (poly[0].left, extent)
 
         def draw_at(x):
-            draw.pcell(kind, values, x + origin, 0.0)
-            edge, side = (height, 1) if row == "n" else (0.0, -1)
+            bottom = NMOS_TOP - height if row == "n" else 0.0
+            draw.pcell(kind, values, x + origin, bottom)
+            edge, side = (NMOS_TOP, 1) if row == "n" else (0.0, -1)
 
             # gate bar and contact on the channel side
             draw.box("GatPoly", x + bar[0], edge + side * 0.18, x + bar[1], edge + side * 0.65)
@@ -148,14 +157,14 @@ class Block:
             for strip, net in zip(strips, nets):
                 strip += x + origin
                 if net == rail:
-                    self.rail[row].append((strip, 0.0 if row == "n" else height))
+                    self.rail[row].append((strip, bottom if row == "n" else height))
                 else:
                     draw.via_stack(strip, vy, "Metal1", "Metal2")
                     if height < 0.6:
                         # a narrow strip and its pad fall short of the Metal1 minimum area
                         draw.box("Metal1", strip - 0.105, vy - 0.23, strip + 0.105, vy + 0.23)
                     self.pin(net, strip, vy, row)
-            self.height[row] = max(self.height[row], height + (0.7 if row == "n" else 0.0))
+            self.height[row] = max(self.height[row], NMOS_TOP + 0.7 if row == "n" else height)
 
         self.place(row, extent, [(-CLEAR, extent + CLEAR)], draw_at)
 
@@ -173,7 +182,7 @@ class Block:
                 self.pin(net, x + head, RESISTOR_Y + 0.25, "n")
             self.height["n"] = max(self.height["n"], RESISTOR_Y + 0.7)
 
-        self.place("n", length + 1.22, [(head - CLEAR, head + CLEAR) for head in heads], draw_at)
+        self.place("n", length + 1.22, [(head - CLEAR, head + CLEAR) for head in heads], draw_at, passive=True)
 
     def capacitor(self, name):
         _, (top, bottom), params = self.devices[name]
@@ -181,7 +190,7 @@ class Block:
         draw = self.draw["n"]
 
         def draw_at(x):
-            origin, middle = x + 2.0, CAPACITOR_Y + side / 2
+            origin, middle = x + 2.0, CAPACITOR_Y + side - 0.6
             draw.pcell("cmim", {"w": params["w"], "l": params["l"]}, origin, CAPACITOR_Y)
 
             # bottom plate through a Metal5 tab on the left
@@ -198,7 +207,7 @@ class Block:
             self.pin(top, reach, middle, "n")
             self.height["n"] = max(self.height["n"], CAPACITOR_Y + side + 0.6)
 
-        self.place("n", side + 5.0, [(0.6 - CLEAR, 0.6 + CLEAR), (side + 4.0 - CLEAR, side + 4.0 + CLEAR)], draw_at)
+        self.place("n", side + 5.0, [(0.6 - CLEAR, 0.6 + CLEAR), (side + 4.0 - CLEAR, side + 4.0 + CLEAR)], draw_at, passive=True)
 
     def build(self):
         for group in GROUPS:
@@ -245,34 +254,42 @@ class Block:
         p.box("NWell", left - 0.5, -0.31, right + 0.5, ntap_y + 1.5)
 
         # channel: vss at the bottom, vdd at the top, the signal tracks between. Each pair of
-        # differential nets runs between two vss shields, so that both see the same load; the
-        # clock on the track next to one latch output made an offset of more than 30 mV.
-        nets = {}
+        # differential nets runs between two vss shields over the pairs' own stretch, so that
+        # both see the same load; the clock on the track next to one latch output made an
+        # offset of more than 30 mV. Elsewhere the low tracks are free for other nets.
+        nets, rows = {}, {}
         for net, x, y, row in self.pins:
             nets.setdefault(net, []).append(x)
-        ends, track_of, partner = [], {}, {}
+            rows.setdefault(net, set()).add(row)
+        track_of, partner = {}, {}
         for index, (first, second) in enumerate(PAIRS):
             track_of.update({first: 3 * index + 1, second: 3 * index + 2})
             partner.update({first: second, second: first})
+        stretch = (min(x for net in partner for x in nets[net]) - 1.0, max(x for net in partner for x in nets[net]) + 1.0)
+        taken = [[(stretch[0] - 1.5, stretch[1] + 1.5)] for _ in range(SHIELDED)]
+
+        # left-edge packing; a net with pins in the pmos row only takes the highest free track
         for net in sorted(set(nets) - {"vss", "vdd"} - set(partner), key=lambda net: min(nets[net])):
-            low = min(nets[net])
-            free = [index for index, end in enumerate(ends) if end + 0.8 < low]
-            index = free[0] if free else len(ends)
+            low, high = min(nets[net]) - 0.8, max(nets[net]) + 0.8
+            free = [index for index, spans in enumerate(taken) if all(high < start or low > end for start, end in spans)]
             if not free:
-                ends.append(0.0)
-            ends[index] = max(nets[net])
-            track_of[net] = index + SHIELDED
+                taken.append([])
+                free = [len(taken) - 1]
+            index = free[-1] if rows[net] == {"p"} else free[0]
+            taken[index].append((low + 0.8, high - 0.8))
+            track_of[net] = index
+
         bottom = self.height["n"] + 0.8
+        base = bottom + SUPPLY_WIDTH + 0.45
         level = {"vss": bottom + SUPPLY_WIDTH / 2}
         for net, index in track_of.items():
-            level[net] = bottom + SUPPLY_WIDTH + 0.45 + index * TRACK_PITCH
-        tracks = len(ends) + SHIELDED
-        level["vdd"] = bottom + SUPPLY_WIDTH + 0.45 + tracks * TRACK_PITCH + 0.3 + SUPPLY_WIDTH / 2
-        shields = [bottom + SUPPLY_WIDTH + 0.45 + index * TRACK_PITCH for index in range(0, SHIELDED, 3)]
+            level[net] = base + index * TRACK_PITCH
+        level["vdd"] = base + len(taken) * TRACK_PITCH + 0.3 + SUPPLY_WIDTH / 2
+        shields = [base + index * TRACK_PITCH for index in range(0, SHIELDED, 3)]
         for y in shields:
-            n.wire("Metal3", left, y, right, y, TRACK_WIDTH)
-        for x in (left, right - 0.6):
-            n.box("Metal3", x, level["vss"], x + 0.6, shields[-1])
+            n.wire("Metal3", stretch[0], y, stretch[1], y, TRACK_WIDTH)
+        for x in (stretch[0] - 0.6, stretch[1]):
+            n.box("Metal3", x, level["vss"], x + 0.6, shields[-1] + TRACK_WIDTH / 2)
         p_base = snap(level["vdd"] + SUPPLY_WIDTH / 2 + 1.2)
         self.top_cell.insert(pya.DCellInstArray(self.p_cell.cell_index(), pya.DTrans(0, False, 0.0, p_base)))
 
@@ -284,7 +301,11 @@ class Block:
                 n.wire("Metal3", min(span) - 0.05, y, max(span) + 0.05, y, TRACK_WIDTH)
         for net, x, y, row in self.pins:
             y = y if row == "n" else y + p_base
-            n.wire("Metal2", x, y, x, level[net], 0.2)
+            # both nets of a pair reach as far as the farther track, so that their wires match
+            end = level[net]
+            if net in partner:
+                end = (max if row == "n" else min)(end, level[partner[net]])
+            n.wire("Metal2", x, y, x, end, 0.2)
             n.via_stack(x, level[net], "Metal2", "Metal3")
 
         # straps from the rails to the supply tracks
