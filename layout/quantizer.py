@@ -33,6 +33,8 @@ UNITS = {"xmp1": 2, "xmp2": 2, "xms0": 2}
 MIRRORED = {"xmb2p", "xmb2n", "xmb4p", "xmb4n", "xmp2.1", "xmp1.1", "xmtail2", "xrp2", "xmk0n", "xmk0nd", "xms0.1", "xms2", "xms4", "xms6", "xms8", "xms10"}
 
 GAP = 0.5
+# the gate contact sits well clear of the last drain, whose wire would run beside it
+GATE_OFFSET = 1.0
 CLEAR = 0.35
 # a wide pitch, because neighbouring tracks coupled up to 6 fF into the delay line
 TRACK_PITCH = 0.8
@@ -128,14 +130,14 @@ class Block:
         poly = draw.shapes_of(probe, "GatPoly")
         height = draw.shapes_of(probe, "Activ")[0].height()
         nets = [source if index % 2 == 0 else drain for index in range(len(strips))]
-        extent = strips[-1] + 0.65
+        extent = strips[-1] + GATE_OFFSET + 0.15
 
         # a mirrored device has its gate contact on the left and its strips in reverse order
         if name in MIRRORED:
-            origin, gate_x, nets = 0.5, 0.15, nets[::-1]
+            origin, gate_x, nets = GATE_OFFSET, 0.15, nets[::-1]
             bar = (0.0, origin + poly[-1].right)
         else:
-            origin, gate_x = 0.0, strips[-1] + 0.5
+            origin, gate_x = 0.0, strips[-1] + GATE_OFFSET
             bar = (poly[0].left, extent)
 
         def draw_at(x):
