@@ -38,6 +38,7 @@ GATE_OFFSET = 1.0
 CLEAR = 0.35
 # a wide pitch, because neighbouring tracks coupled up to 6 fF into the delay line
 TRACK_PITCH = 0.8
+LONG = 40.0
 TRACK_WIDTH = 0.26
 SUPPLY_WIDTH = 1.0
 # the preamp and latch outputs run in pairs between vss shields on the lowest tracks
@@ -270,16 +271,27 @@ class Block:
         stretch = (min(x for net in partner for x in nets[net]) - 1.0, max(x for net in partner for x in nets[net]) + 1.0)
         taken = [[(stretch[0] - 1.5, stretch[1] + 1.5)] for _ in range(SHIELDED)]
 
-        # left-edge packing; a net with pins in the pmos row only takes the highest free track
+        # left-edge packing; a net with pins in the pmos row only takes the highest free track,
+        # and a long net keeps the tracks either side of it free along its length
+        def clear(index, low, high):
+            return index >= len(taken) or all(high < start or low > end for start, end in taken[index])
+
         for net in sorted(set(nets) - {"vss", "vdd"} - set(partner), key=lambda net: min(nets[net])):
             low, high = min(nets[net]) - 0.8, max(nets[net]) + 0.8
-            free = [index for index, spans in enumerate(taken) if all(high < start or low > end for start, end in spans)]
-            if not free:
+            near = (-1, 0, 1) if high - low > LONG else (0,)
+            free = [index for index in range(len(taken) + 2) if all(clear(index + step, low, high) for step in near if index + step >= 0)]
+            index = free[-1] if rows[net] == {"p"} and free[-1] < len(taken) else free[0]
+            if rows[net] == {"p"}:
+                inside = [index for index in free if index < len(taken)]
+                index = inside[-1] if inside else free[0]
+            while len(taken) <= index + 1:
                 taken.append([])
-                free = [len(taken) - 1]
-            index = free[-1] if rows[net] == {"p"} else free[0]
-            taken[index].append((low + 0.8, high - 0.8))
+            for step in near:
+                if index + step >= 0:
+                    taken[index + step].append((low + 0.8, high - 0.8))
             track_of[net] = index
+        while taken and not taken[-1]:
+            taken.pop()
 
         bottom = self.height["n"] + 0.8
         base = bottom + SUPPLY_WIDTH + 0.45
