@@ -41,9 +41,8 @@ TRACK_PITCH = 0.8
 LONG = 40.0
 TRACK_WIDTH = 0.26
 SUPPLY_WIDTH = 1.0
-# the preamp and latch outputs run in pairs between vss shields on the lowest tracks
-PAIRS = [("pon", "pop"), ("san", "sap"), ("setp", "resetp"), ("setn", "resetn")]
-SHIELDED = 3 * len(PAIRS) + 1
+# differential nets run in pairs between vss shields
+PAIRS = [("pon", "pop"), ("san", "sap"), ("x1", "x2"), ("tailp", "tailn"), ("setp", "resetp"), ("setn", "resetn")]
 # rows: nmos actives start at y = 0, the substrate tie strip lies below them
 PTAP_Y = -1.7
 # nmos actives end at NMOS_TOP, next to the channel, so that short devices need no long
@@ -257,41 +256,59 @@ class Block:
         p.box("NWell", left - 0.5, -0.31, right + 0.5, ntap_y + 1.5)
 
         # channel: vss at the bottom, vdd at the top, the signal tracks between. Each pair of
-        # differential nets runs between two vss shields over the pairs' own stretch, so that
-        # both see the same load; the clock on the track next to one latch output made an
-        # offset of more than 30 mV. Elsewhere the low tracks are free for other nets.
+        # differential nets runs between two vss shields over its own stretch, so that both see
+        # the same load; the clock on the track next to one latch output made an offset of more
+        # than 30 mV. A pair with more pins in the pmos row runs at the top of the channel.
         nets, rows = {}, {}
         for net, x, y, row in self.pins:
             nets.setdefault(net, []).append(x)
-            rows.setdefault(net, set()).add(row)
-        track_of, partner = {}, {}
-        for index, (first, second) in enumerate(PAIRS):
-            track_of.update({first: 3 * index + 1, second: 3 * index + 2})
+            rows.setdefault(net, []).append(row)
+        partner = {}
+        for first, second in PAIRS:
             partner.update({first: second, second: first})
-        stretch = (min(x for net in partner for x in nets[net]) - 1.0, max(x for net in partner for x in nets[net]) + 1.0)
-        taken = [[(stretch[0] - 1.5, stretch[1] + 1.5)] for _ in range(SHIELDED)]
+        taken, track_of, shields = [], {}, []
 
-        # left-edge packing; a net with pins in the pmos row only takes the highest free track,
-        # and a long net keeps the tracks either side of it free along its length
         def clear(index, low, high):
             return index >= len(taken) or all(high < start or low > end for start, end in taken[index])
 
+        def reserve(index, low, high):
+            while len(taken) <= index:
+                taken.append([])
+            taken[index].append((low, high))
+
+        def place_pair(first, second):
+            span = nets[first] + nets[second]
+            low, high = min(span) - 1.5, max(span) + 1.5
+            fits = [index for index in range(len(taken) + 1) if all(clear(index + step, low, high) for step in range(4))]
+            inside = [index for index in fits if index + 3 < len(taken)]
+            upper = (rows[first] + rows[second]).count("p") > len(rows[first] + rows[second]) / 2
+            index = (inside[-1] if inside else fits[-1]) if upper else fits[0]
+            for step in range(4):
+                reserve(index + step, low, high)
+            track_of.update({first: index + 1, second: index + 2})
+            shields.append((index, index + 3, low + 0.5, high - 0.5))
+
+        lower = [pair for pair in PAIRS if (rows[pair[0]] + rows[pair[1]]).count("p") <= len(rows[pair[0]] + rows[pair[1]]) / 2]
+        for pair in lower:
+            place_pair(*pair)
+
+        # left-edge packing; a net with pins in the pmos row only takes the highest free track,
+        # and a long net keeps the tracks either side of it free along its length
         for net in sorted(set(nets) - {"vss", "vdd"} - set(partner), key=lambda net: min(nets[net])):
             low, high = min(nets[net]) - 0.8, max(nets[net]) + 0.8
             near = (-1, 0, 1) if high - low > LONG else (0,)
             free = [index for index in range(len(taken) + 2) if all(clear(index + step, low, high) for step in near if index + step >= 0)]
-            index = free[-1] if rows[net] == {"p"} and free[-1] < len(taken) else free[0]
-            if rows[net] == {"p"}:
-                inside = [index for index in free if index < len(taken)]
-                index = inside[-1] if inside else free[0]
-            while len(taken) <= index + 1:
-                taken.append([])
+            inside = [index for index in free if index < len(taken)]
+            index = inside[-1] if set(rows[net]) == {"p"} and inside else free[0]
             for step in near:
                 if index + step >= 0:
-                    taken[index + step].append((low + 0.8, high - 0.8))
+                    reserve(index + step, low + 0.8, high - 0.8)
             track_of[net] = index
         while taken and not taken[-1]:
             taken.pop()
+        for pair in PAIRS:
+            if pair not in lower:
+                place_pair(*pair)
 
         bottom = self.height["n"] + 0.8
         base = bottom + SUPPLY_WIDTH + 0.45
@@ -299,11 +316,16 @@ class Block:
         for net, index in track_of.items():
             level[net] = base + index * TRACK_PITCH
         level["vdd"] = base + len(taken) * TRACK_PITCH + 0.3 + SUPPLY_WIDTH / 2
-        shields = [base + index * TRACK_PITCH for index in range(0, SHIELDED, 3)]
-        for y in shields:
-            n.wire("Metal3", stretch[0], y, stretch[1], y, TRACK_WIDTH)
-        for x in (stretch[0] - 0.6, stretch[1]):
-            n.box("Metal3", x, level["vss"], x + 0.6, shields[-1] + TRACK_WIDTH / 2)
+
+        # shields, tied down to the vss track on Metal4 at both ends
+        for first, last, low, high in shields:
+            for index in (first, last):
+                n.wire("Metal3", low, base + index * TRACK_PITCH, high, base + index * TRACK_PITCH, TRACK_WIDTH)
+            for x in (low + 0.2, high - 0.2):
+                for index in (first, last):
+                    n.via_stack(x, base + index * TRACK_PITCH, "Metal3", "Metal4")
+                n.via_stack(x, level["vss"], "Metal3", "Metal4")
+                n.wire("Metal4", x, level["vss"], x, base + last * TRACK_PITCH, 0.2)
         p_base = snap(level["vdd"] + SUPPLY_WIDTH / 2 + 1.2)
         self.top_cell.insert(pya.DCellInstArray(self.p_cell.cell_index(), pya.DTrans(0, False, 0.0, p_base)))
 
