@@ -42,7 +42,7 @@ LONG = 40.0
 TRACK_WIDTH = 0.26
 SUPPLY_WIDTH = 1.0
 # differential nets run in pairs between vss shields
-PAIRS = [("pon", "pop"), ("san", "sap"), ("x1", "x2"), ("tailp", "tailn"), ("setp", "resetp"), ("setn", "resetn")]
+PAIRS = [("pon", "pop"), ("san", "sap"), ("x1", "x2"), ("tailp", "tailn")]
 # rows: nmos actives start at y = 0, the substrate tie strip lies below them
 PTAP_Y = -1.7
 # nmos actives end at NMOS_TOP, next to the channel, so that short devices need no long
@@ -256,9 +256,10 @@ class Block:
         p.box("NWell", left - 0.5, -0.31, right + 0.5, ntap_y + 1.5)
 
         # channel: vss at the bottom, vdd at the top, the signal tracks between. Each pair of
-        # differential nets runs between two vss shields over its own stretch, so that both see
-        # the same load; the clock on the track next to one latch output made an offset of more
-        # than 30 mV. A pair with more pins in the pmos row runs at the top of the channel.
+        # differential nets runs between vss shields over its own stretch, so that both see the
+        # same load; the clock on the track next to one latch output made an offset of more than
+        # 30 mV, and san beside sap slowed the latch. A pair with more pins in the pmos row runs
+        # at the top of the channel.
         nets, rows = {}, {}
         for net, x, y, row in self.pins:
             nets.setdefault(net, []).append(x)
@@ -279,14 +280,14 @@ class Block:
         def place_pair(first, second):
             span = nets[first] + nets[second]
             low, high = min(span) - 1.5, max(span) + 1.5
-            fits = [index for index in range(len(taken) + 1) if all(clear(index + step, low, high) for step in range(4))]
-            inside = [index for index in fits if index + 3 < len(taken)]
+            fits = [index for index in range(len(taken) + 1) if all(clear(index + step, low, high) for step in range(5))]
+            inside = [index for index in fits if index + 4 < len(taken)]
             upper = (rows[first] + rows[second]).count("p") > len(rows[first] + rows[second]) / 2
             index = (inside[-1] if inside else fits[-1]) if upper else fits[0]
-            for step in range(4):
+            for step in range(5):
                 reserve(index + step, low, high)
-            track_of.update({first: index + 1, second: index + 2})
-            shields.append((index, index + 3, low + 0.5, high - 0.5))
+            track_of.update({first: index + 1, second: index + 3})
+            shields.append(((index, index + 2, index + 4), low + 0.5, high - 0.5))
 
         lower = [pair for pair in PAIRS if (rows[pair[0]] + rows[pair[1]]).count("p") <= len(rows[pair[0]] + rows[pair[1]]) / 2]
         for pair in lower:
@@ -318,14 +319,14 @@ class Block:
         level["vdd"] = base + len(taken) * TRACK_PITCH + 0.3 + SUPPLY_WIDTH / 2
 
         # shields, tied down to the vss track on Metal4 at both ends
-        for first, last, low, high in shields:
-            for index in (first, last):
+        for indices, low, high in shields:
+            for index in indices:
                 n.wire("Metal3", low, base + index * TRACK_PITCH, high, base + index * TRACK_PITCH, TRACK_WIDTH)
             for x in (low + 0.2, high - 0.2):
-                for index in (first, last):
+                for index in indices:
                     n.via_stack(x, base + index * TRACK_PITCH, "Metal3", "Metal4")
                 n.via_stack(x, level["vss"], "Metal3", "Metal4")
-                n.wire("Metal4", x, level["vss"], x, base + last * TRACK_PITCH, 0.2)
+                n.wire("Metal4", x, level["vss"], x, base + indices[-1] * TRACK_PITCH, 0.2)
         p_base = snap(level["vdd"] + SUPPLY_WIDTH / 2 + 1.2)
         self.top_cell.insert(pya.DCellInstArray(self.p_cell.cell_index(), pya.DTrans(0, False, 0.0, p_base)))
 
