@@ -34,7 +34,7 @@ MIRRORED = {"xmb2p", "xmb2n", "xmb4p", "xmb4n", "xmp2.1", "xmp1.1", "xmtail2", "
 
 GAP = 0.5
 # the gate contact sits well clear of the last drain, whose wire would run beside it
-GATE_OFFSET = 1.0
+GATE_OFFSET = 1.5
 CLEAR = 0.35
 # a wide pitch, because neighbouring tracks coupled up to 6 fF into the delay line
 TRACK_PITCH = 0.8
@@ -192,7 +192,7 @@ class Block:
         draw = self.draw["n"]
 
         def draw_at(x):
-            origin, middle = x + 2.0, CAPACITOR_Y + side - 0.6
+            origin, middle = x + 2.0, CAPACITOR_Y + side - 1.3
             draw.pcell("cmim", {"w": params["w"], "l": params["l"]}, origin, CAPACITOR_Y)
 
             # bottom plate through a Metal5 tab on the left
