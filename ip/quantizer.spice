@@ -11,10 +11,6 @@ xmp2 pop inn tailn vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.8p ps=32.04u 
 xrdeg tailp tailn vss rppd w=0.5u l=13.5u b=0                                                ; 7 kOhm, sets k0 with ik0/5, gain about 1.4
 xrp1 vdd pon vss rppd w=0.5u l=15u b=0                                                       ; 8 kOhm, 0.25 V drop keeps the latch input near 0.8 V at 1.08 V
 xrp2 vdd pop vss rppd w=0.5u l=15u b=0                                                       ; matched to xrp1
-xwp1 pon vss cparasitic c=2f
-xwp2 pop vss cparasitic c=2f
-xwt1 tailp vss cparasitic c=2f
-xwt2 tailn vss cparasitic c=2f
 
 * k0 cell
 * the retimed d draws ik0/5 from pop and db from pon, which the latch takes as the
@@ -40,7 +36,6 @@ xmc1n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 xmc1p clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmc2n clki clkb vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u        ; drives the latch tail, four precharge gates and the delay line
 xmc2p clki clkb vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xwc clki vss cparasitic c=5f
 
 * strongarm latch
 xms0 common clki vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u       ; tail switch, about 0.1 V drop at evaluation
@@ -92,7 +87,6 @@ xrd2 n3 n3c vss rppd w=0.5u l=48u b=0                                           
 xcd2 n3c vss cap_cmim w=6u l=6u                                                              ; as xcd1
 xmd4n dclk n3c vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u     ; as xmd2
 xmd4p dclk n3c vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xwd dclk vss cparasitic c=5f
 
 * retiming flip-flop
 xmk1n ckb dclk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; drives four transmission gates and xmk2
