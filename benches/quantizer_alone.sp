@@ -68,7 +68,8 @@ foreach angle 0 90 180 270
       meas tran preamp_150 find preamp at=149.8n
       let gain = ((preamp_100 - preamp_50) + (preamp_150 - preamp_75))/(2*(step_b - step_a))
       let k0_in = ((preamp_75 - preamp_50) + (preamp_150 - preamp_100))/(4*gain)
-      let vhalf = {vdd}/2
+      meas tran clock_high max v(clock_source)
+      let vhalf = clock_high/2
       meas tran clock_a when v(clk)=$&vhalf rise=1 td=45n
       meas tran output_a when v(d)=$&vhalf fall=1 td=45n
       meas tran clock_b when v(clk)=$&vhalf rise=1 td=145n
