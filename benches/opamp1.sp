@@ -57,8 +57,10 @@ iinjp 0 outp dc 0 ac 0
 iinjn 0 outn dc 0 ac 0
 
 * slow_cold finds no operating point without a start near the intended one and more
-* iterations
+* iterations. The dac's reference loop also has a state near zero current, so its
+* ports get a start as well.
 .nodeset v(vgp)=0.6 v(vgn)=0.6 v(outp)=0.6 v(outn)=0.6 v(out2p)=0.6 v(out2n)=0.6
+.nodeset v(vcmo)=0.6 v(rref)=0.5 v(vref)=0.5
 
 * rshunt gives the off trim plates a dc path, without it the operating point fails
 .options rshunt=1e11 itl1=1000
@@ -68,9 +70,11 @@ set num_threads=1
 op
 let vg_cm = (v(vgp) + v(vgn))/2
 let out_cm = (v(outp) + v(outn))/2
+let out_cm_error_mv = (out_cm - v(vcmo))*1e3
 let idd_ma = -i(vsupply)*1e3
 echo vg_cm = $&vg_cm
 echo out_cm = $&out_cm
+echo out_cm_error_mv = $&out_cm_error_mv
 echo idd_ma = $&idd_ma
 
 * open-loop gain read at the ports with the input driven
@@ -98,9 +102,16 @@ ac dec 40 1k 3g
 let loop = ac1.gain*(-(v(vgp) - v(vgn))/(v(outp) - v(outn)))
 let loop_mag = mag(loop)
 let loop_phase = 180/pi*cph(loop)
+let phase_start = loop_phase[0]
+echo phase_start = $&phase_start
 meas ac crossover when loop_mag=1 fall=1
 meas ac phase_at find loop_phase at=crossover
-let pm_deg = 180 + phase_at
+* The loop phase starts near +90 deg, where C1 sets beta and the op-amp is flat, and
+* must lie below 0 past the op-amp's dominant pole. A loop that still leads at the
+* crossover has a positive path around the second stage and a right half plane pole of
+* its own, which no phase margin describes, so the margin is given as minus that lead
+* and the row fails.
+let pm_deg = (phase_at lt 0)*(180 + phase_at) - (phase_at ge 0)*phase_at
 echo pm_deg = $&pm_deg
 let crossover_mhz = crossover/1e6
 echo crossover_mhz = $&crossover_mhz

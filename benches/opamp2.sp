@@ -19,7 +19,7 @@ rinp drive_p inp {rsource}
 rinn drive_n inn {rsource}
 
 * dac for vcmo, static code. Its outputs and rref pin take the place of integrator1:
-* a vcm source through rsource on each output and integrator1's rref string to vss,
+* a vcm source through rsource on each output and integrator1's four rref strings to vss,
 * so vcmo tracks the rppd corner as it does in the loop.
 vd d_drive 0 {vdd}
 vdb db_drive 0 0
@@ -30,12 +30,14 @@ rref ref_drive vref {rsource}
 vdacout dac_drive 0 {vcm}
 rdacp dac_drive dacp {rsource}
 rdacn dac_drive dacn {rsource}
-xrref1 rref sr1 vss rppd w=1u l=38.64u b=0
-xrref2 sr1 sr2 vss rppd w=1u l=38.64u b=0
-xrref3 sr2 sr3 vss rppd w=1u l=38.64u b=0
-xrref4 sr3 sr4 vss rppd w=1u l=38.64u b=0
-xrref5 sr4 rs vss rppd w=1u l=38.64u b=0
-xrseg rs vss vss rppd w=4u l=0.5u b=0
+xrref_a rref rref_tap_a vss rppd w=1u l=194.3u b=0
+xrref_segment_a rref_tap_a vss vss rppd w=4u l=0.5u b=0
+xrref_b rref rref_tap_b vss rppd w=1u l=194.3u b=0
+xrref_segment_b rref_tap_b vss vss rppd w=4u l=0.5u b=0
+xrref_c rref rref_tap_c vss rppd w=1u l=194.3u b=0
+xrref_segment_c rref_tap_c vss vss rppd w=4u l=0.5u b=0
+xrref_d rref rref_tap_d vss rppd w=1u l=194.3u b=0
+xrref_segment_d rref_tap_d vss vss rppd w=4u l=0.5u b=0
 
 xbias ib1 ib2 ibq ibd vdd vss bias
 xdac d db vref rref dacp dacn vcmo ik0 ibd vdd vss dac
@@ -58,6 +60,9 @@ rservon servon xdut.vgp 20k
 iinjp 0 outp dc 0 ac 0
 iinjn 0 outn dc 0 ac 0
 
+* start the dac's reference loop away from its state near zero current
+.nodeset v(vcmo)=0.6 v(rref)=0.5 v(vref)=0.5
+
 * rshunt gives the off trim plates a dc path, without it the operating point fails
 .options rshunt=1e11
 
@@ -66,9 +71,11 @@ set num_threads=1
 op
 let vg_cm = (v(xdut.vgp) + v(xdut.vgn))/2
 let out_cm = (v(outp) + v(outn))/2
+let out_cm_error_mv = (out_cm - v(vcmo))*1e3
 let idd_ma = -i(vsupply)*1e3
 echo vg_cm = $&vg_cm
 echo out_cm = $&out_cm
+echo out_cm_error_mv = $&out_cm_error_mv
 echo idd_ma = $&idd_ma
 
 * op-amp gain read at its own virtual grounds with the input driven
@@ -87,9 +94,16 @@ ac dec 40 1k 3g
 let loop = ac1.gain*(-(v(xdut.vgp) - v(xdut.vgn))/(v(outp) - v(outn)))
 let loop_mag = mag(loop)
 let loop_phase = 180/pi*cph(loop)
+let phase_start = loop_phase[0]
+echo phase_start = $&phase_start
 meas ac crossover when loop_mag=1 fall=1
 meas ac phase_at find loop_phase at=crossover
-let pm_deg = 180 + phase_at
+* The loop phase starts near +90 deg, where C1 sets beta and the op-amp is flat, and
+* must lie below 0 past the op-amp's dominant pole. A loop that still leads at the
+* crossover has a positive path around the second stage and a right half plane pole of
+* its own, which no phase margin describes, so the margin is given as minus that lead
+* and the row fails.
+let pm_deg = (phase_at lt 0)*(180 + phase_at) - (phase_at ge 0)*phase_at
 echo pm_deg = $&pm_deg
 let crossover_mhz = crossover/1e6
 echo crossover_mhz = $&crossover_mhz
