@@ -68,7 +68,7 @@ class Drawing:
         region = pya.Region(device.begin_shapes_rec(self.layer(name))).merged()
         return sorted((polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()), key=lambda box: (box.left, box.bottom))
 
-    def tap_strip(self, kind, x0, x1, y, metal_to=None):
+    def tap_strip(self, kind, x0, x1, y):
         """A ptap1 or ntap1 strip 1 um high from x0 to x1, with Metal1 over its whole length."""
         self.pcell(kind, {"w": f"{snap(x1 - x0):.3f}u", "l": "1u"}, x0, y)
         self.box("Metal1", x0 + 0.08, y + 0.03, x1 - 0.08, y + 0.97)

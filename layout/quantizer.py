@@ -30,7 +30,8 @@ GROUPS = [
 # so that its clock gate lies next to neither input
 UNITS = {"xmp1": 2, "xmp2": 2, "xms0": 2}
 # right halves of the symmetric groups, drawn as mirror images of their left halves
-MIRRORED = {"xmb2p", "xmb2n", "xmb4p", "xmb4n", "xmp2.1", "xmp1.1", "xmtail2", "xrp2", "xmk0n", "xmk0nd", "xms0.1", "xms2", "xms4", "xms6", "xms8", "xms10"}
+MIRRORED = {"xmb2p", "xmb2n", "xmb4p", "xmb4n", "xmp2.1", "xmp1.1", "xmtail2", "xrp2", "xmk0n", "xmk0nd",
+            "xms0.1", "xms2", "xms4", "xms6", "xms8", "xms10"}
 
 GAP = 0.5
 # the gate contact sits well clear of the last drain, whose wire would run beside it
@@ -38,12 +39,13 @@ GATE_OFFSET = 1.5
 CLEAR = 0.35
 # a wide pitch, because neighbouring tracks coupled up to 6 fF into the delay line
 TRACK_PITCH = 0.8
+# nets longer than this keep their neighbouring tracks free
 LONG = 40.0
 TRACK_WIDTH = 0.26
 SUPPLY_WIDTH = 1.0
 # differential nets run in pairs between vss shields
 PAIRS = [("pon", "pop"), ("san", "sap"), ("x1", "x2"), ("tailp", "tailn")]
-# rows: nmos actives start at y = 0, the substrate tie strip lies below them
+# substrate tie strip under the nmos row
 PTAP_Y = -1.7
 # nmos actives end at NMOS_TOP, next to the channel, so that short devices need no long
 # wires up to it; resistors and capacitor contacts sit at the same height
