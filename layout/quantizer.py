@@ -41,7 +41,7 @@ CLEAR = 0.35
 TRACK_PITCH = 0.8
 # nets longer than this keep their neighbouring tracks free
 LONG = 40.0
-TRACK_WIDTH = 0.26
+TRACK_WIDTH = 0.22
 SUPPLY_WIDTH = 1.0
 # differential nets run in pairs between vss shields
 PAIRS = [("pon", "pop"), ("san", "sap"), ("x1", "x2"), ("tailp", "tailn")]
@@ -295,14 +295,14 @@ class Block:
         for pair in lower:
             place_pair(*pair)
 
-        # left-edge packing; a net with pins in the pmos row only takes the highest free track,
+        # left-edge packing; a net with most pins in the pmos row takes the highest free track,
         # and a long net keeps the tracks either side of it free along its length
         for net in sorted(set(nets) - {"vss", "vdd"} - set(partner), key=lambda net: min(nets[net])):
             low, high = min(nets[net]) - 0.8, max(nets[net]) + 0.8
             near = (-1, 0, 1) if high - low > LONG else (0,)
             free = [index for index in range(len(taken) + 2) if all(clear(index + step, low, high) for step in near if index + step >= 0)]
             inside = [index for index in free if index < len(taken)]
-            index = inside[-1] if set(rows[net]) == {"p"} and inside else free[0]
+            index = inside[-1] if rows[net].count("p") > len(rows[net]) / 2 and inside else free[0]
             for step in near:
                 if index + step >= 0:
                     reserve(index + step, low + 0.8, high - 0.8)
