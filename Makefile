@@ -19,6 +19,7 @@ loop: $(VENV)/ready
 	$(PYTHON) design/loop.py
 
 # drawn blocks, from the kit's pcells; the gds stays in build/
+PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := $(wildcard layout/integrator1.py layout/quantizer.py)
 

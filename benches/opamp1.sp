@@ -5,7 +5,6 @@ op-amp 1 gain and integrator loop phase margin
 .include ../ip/bias.spice
 .include trim.inc
 
-.param vdd=1.2 vref=0.5 vcm=0.6 ripple=0.05 rsupply=1.0 lsupply=1e-9 rsource=50.0
 
 * supply
 vsupply supply 0 {vdd}

@@ -1,6 +1,5 @@
 quantizer alone, clock to d at 1 mV net input
 
-.param vdd=1.2 vref=0.5 vcm=0.6 ripple=0.05 rsupply=1.0 lsupply=1e-9 rsource=50.0
 .param phase=0
 .param step_a=0.01 step_b=-0.01
 

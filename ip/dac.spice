@@ -92,6 +92,15 @@ xcm vcmo vss cap_cmim w=30u l=30u                                               
 xk1 pk pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; 10 uA, p unit
 xk2 ik0 vcp pk vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                  ; copy of the p switch
 
+* start-up
+* With no reference current pg and vcp both sit near vdd, so every p unit and switch is
+* off, a stable state that the slow cold corner reaches from power-up. xst3 and xst4 pull
+* both down until the n master conducts.
+xst1 st vss vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                   ; about 1 uA pull-up
+xst2 st ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; n unit copy sinks 10 uA once running, holds st low
+xst3 pg st vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                      ; small, so its drain adds under 2 fF to vss on pg
+xst4 vcp st vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                     ; the same on vcp
+
 * wire loads
 xw1 outp vss cparasitic c=20f                                                                                            ; dac to vgp route
 xw2 outn vss cparasitic c=20f                                                                                            ; dac to vgn route
