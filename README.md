@@ -15,49 +15,54 @@ so no synthesised logic is needed to convert.
  vinn ──/\/\──┤   C1 + trim    │        │ Rz + C2 + trim │          (clk)            (clk + 3 ns)  │
               │ vgp, vgn       │ int1   │                │ int2                                     │
               └──────◄── dac (drivers, one P and one N cell, steered, NRZ) ◄──────────────────────────┘
-                        Idac = vref / Rref, Rref in the Rin array, vcmo = 1.2 vref
+                        Idac = vref/(4 Rref), Rref = Rin/4 in the Rin array, vcmo = 1.2 vref, ik0 to the k0 cell
   bias: beta multiplier with start-up ──► ib1 ib2 ibq ibd
 ```
 
 The loop coefficients come from design/loop.py, which maps the NTF
-(1 - z^-1)^2 to (c1 s Ts + c0)/(s Ts)^2 for an NRZ pulse delayed by the 3.5 ns
-excess loop delay. It gives c1/c0 = 1.64, so Rz = 41 kOhm with C2 = 1 pF.
+(1 - z^-1)^2 to k0 + (c1 s Ts + c0)/(s Ts)^2 for an NRZ pulse delayed by the
+3.5 ns excess loop delay. It gives c0 = 1, c1 = 1.64 (Rz = 41 kOhm with
+C2 = 1 pF) and k0 = 0.2198, which the quantizer realises as a copy of the
+reference current steered by the retimed d into the loads of its degenerated
+preamplifier (11 mV at the quantizer input). Its behavioural loop reads
+64.8 dB of SQNR at -6 dBFS with k0 and 60.6 dB without (`make loop`).
 
-| Block | File | Contents |
-|---|---|---|
-| integrator1 | ip/integrator1.spice | op-amp 1 with resistive CMFB, Rin, Rref with its 50 Ohm segment, C1 with the 4-bit trim |
-| integrator2 | ip/integrator2.spice | op-amp 2 with resistive CMFB, R2, Rz, C2 with the trim |
-| quantizer | ip/quantizer.spice | clock buffer, preamp, StrongARM, NAND SR latch, delay line, retiming flip-flop, output buffers |
-| dac | ip/dac.spice | reference loop with a cascoded PMOS pass device and replica switch, filtered cell gates, switch drivers (low-crossing P pair, high-crossing N pair), P and N cells, vcmo copy |
-| bias | ip/bias.spice | beta multiplier with start-up, four 10 uA outputs |
-| top | ip/ormct2.spice | the five blocks and the nets between them |
+| Block | File | Contents | View |
+|---|---|---|---|
+| integrator1 | ip/integrator1.spice, layout/integrator1.py | op-amp 1 with resistive CMFB, Rin, Rref as four Rin strings, C1 with the 4-bit trim | drawn, extracted |
+| integrator2 | ip/integrator2.spice | op-amp 2 with resistive CMFB, R2, Rz, C2 with the trim | schematic |
+| quantizer | ip/quantizer.spice, layout/quantizer.py | clock buffer, degenerated preamp with the k0 cell, StrongARM, NAND SR latch, RC delay line, retiming flip-flop, output drivers | drawn, extracted |
+| dac | ip/dac.spice | reference op-amp driving a replica of the cells at four times their current, P and N cells with cascoded steering switches, switch drivers, vcmo and ik0 copies, start-up | schematic |
+| bias | ip/bias.spice | cascoded beta multiplier with start-up, four cascoded 10 uA outputs | schematic |
+| top | ip/ormct2.spice | the five blocks and the nets between them | |
 
 ## Results
 
-Every figure is on the schematic (no block is drawn yet) and comes from
-`signoff sim signoff/ormct2.toml BENCH --corner CORNER` on the committed
-netlists unless the run says otherwise. Limits are the specification's.
+The figures below come from `signoff sim signoff/ormct2.toml BENCH --corner
+CORNER` on the committed netlists, with integrator1 and the quantizer simulated
+from their extracted layouts (`make layout` first). Limits are the
+specification's. The rows still open, with their best figures, are listed in
+signoff/pending, which CI prints, and in the datasheet section of this file
+below.
 
-| Row | Limit | tt | slow_cold | slow_hot | fast_hot | Run |
+| Row | Limit | tt | slow_cold | slow_hot | fast_hot | View |
 |---|---|---|---|---|---|---|
-| convert_typical (density at 0.3 FS) | 0.63 to 0.67 | 0.644 (0.646 corrected by int1's charge) | | | | modulator, tt |
-| supply_current | at most 4.6 mA | 1.33 mA | | | | modulator, tt |
-| quantizer_delay | at most 2 ns | 0.58 | 1.20 | 0.97 | 0.45 | quantizer |
-| retiming margin | printed | 2.45 ns | 3.54 ns | 2.10 ns | 1.71 ns | quantizer |
-| bias_startup (1, 10, 100 us ramps) | at most 2 us | 0, 0, 0 | 0.13, 0, 0 | 0.14, 0, 0 | 0.30, 0, 0 | startup |
-| opamp1_gain | at least 45 dB | 49.4 | 49.1 * | 45.5 * | 49.3 * | opamp1 |
-| opamp1_gbw | at least 100 MHz | 125.3 | 128.7 * | 101.8 * | 113.0 * | opamp1 |
-| opamp1_pm | at least 55 deg | 57.2 | 58.3 * | 56.6 * | 57.2 * | opamp1 |
-| opamp2_pm | at least 45 deg | 57.9 | 55.9 * | 62.4 * | 61.3 * | opamp2 |
-| cmfb_pm | at least 45 deg | 23.5 / 38.1 (missed) | | | | cmfb |
-| vref_pm | at least 45 deg | 60.8 | about 56 | 59.2 | about 63 | vref |
-| vref loop gain | 66 dB (design review) | 68.6 | about 68 | 44.9 (missed) | about 65.5 | vref |
+| convert_corners (density at 0.3 FS) | 0.63 to 0.67 | 0.650 | 0.650 | 0.650 | 0.650 | extracted integrator1 and quantizer, tt and slow_hot; slow_cold and fast_hot before the bias revision |
+| supply_current | at most 4.6 mA | 1.57 | | | | schematic, before the bias revision |
+| opamp1_gain | at least 45 dB | 52.4 | not measured | 48.2 | | extracted |
+| opamp1_gbw | at least 100 MHz | 141.9 | not measured | 167.2 | | extracted |
+| opamp1_pm | at least 55 deg | 60.7 | not measured | 59.8 | | extracted |
+| opamp2_pm | at least 45 deg | | 60.4 | 54.8 | | schematic |
+| cmfb_pm | at least 45 deg | | not measured | 53.2, 67.9 | | schematic, integrator1 extracted |
+| vref_pm | at least 45 deg | | 46.4 | | | schematic |
+| quantizer_delay | at most 2 ns | 1.07 | 2.20 (missed) | 1.91 | | extracted |
+| psrr (worst of 20) | at least 46 dB | 54.3 | | 43.4 (missed) | 44.5 (missed) | schematic dac and bias, extracted integrator1 |
+| bias_startup | at most 2 us | 0.13 | 0.23 | 0.19 | 0.35 | schematic |
+| noise (stretch) | at most 100 uVrms | 117.7 | 117.6 | 121.1 | 121.1 | schematic, before the layout |
 
-Figures marked * were made by plain ngspice runs of the same decks with a bench
-10 uA bias source in place of the bias block, and are rerun by CI. Empty cells
-have not been run outside CI yet. psrr (20 mismatch samples a corner), noise
-and convert_corners are first measured in CI. The model rows (sndr,
-testmode_zero, testmode_span, model_agreement) have no bench yet.
+The runs behind the table are the working runs of the last revision, one
+bench at one corner. Empty cells and "not measured" are explained in
+signoff/pending. The CI run judges every row at every corner again.
 
 ## Use
 
@@ -97,11 +102,24 @@ common mode (vg_cm).
 | quantizer | .tran deck, post benches/quantizer_worst.py | delay_ns (worst of 8), retime_margin_ns | quantizer_delay |
 | startup | .tran deck, post benches/startup_settle.py | settle_us | bias_startup |
 | noise | .noise deck, post benches/noise_contributors.py | vn_uvrms, largest contributors | noise (stretch) |
-| dac_edge | .tran deck | rise_ns, fall_ns, edge_skew_ps | none yet |
+| dac_edge | .tran deck | rise_ns, fall_ns, edge_skew_ps | none (recorded) |
 
-The CI time of each bench and of the whole run is recorded here once CI has
-run on this configuration. The modulator bench took about 8 min at tt on one
-core. doc/modulator_tt.png is the bitstream and integrator outputs of that run.
+The whole CI run prints its time at its end. The modulator bench takes about
+7 minutes a corner on one core, and each block bench one to two minutes a
+corner. doc/modulator_tt.png is the bitstream and integrator outputs of a tt
+run.
+
+Other records, outside CI: `make mismatch` (doc/mismatch.rst, 100 fixed seeds
+at tt and slow_hot of op-amp 1's offset, the DAC gain Idac Rin/vref, the P and
+N cell difference and the DAC edge skew), and `make crossings`, which runs each
+block's shortest bench at the three crossings of the specification's ranges
+(benches/crossings.toml). The crossings have not been run on this revision.
+
+The drawn blocks have configurations of kind analog of their own:
+signoff/integrator1.toml (row time_constant, Rin C1 at the corner's trim code,
+with the planted layout fault tests/faults/input_pair_drains_crossed.patch) and
+signoff/quantizer.toml (row quantizer_clock_to_d). Both are built by
+`make layout` from the kit's PCells into build/gds.
 
 The design review of the plan is in doc/design_review.rst and the design
 failures met so far are in doc/design_notes.rst.
