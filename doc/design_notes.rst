@@ -256,3 +256,49 @@ out of reach after three.
      - Items in list order with resistor ends facing their neighbours, paired
        nets between vss shields with equal lengths, mirrored right halves,
        split latch tail.
+   * - bias
+     - ib1 rippled 8 to 12 %/V at 100 kHz, which op-amp 1's mismatch turned
+       into 4.6 mV/V at its input (psrr 24 dB in the worst slow_hot sample,
+       attempt 5 on psrr).
+     - Plain PMOS outputs, and the core's gate p followed vdd only to 4 to 9
+       mV/V.
+     - Cascodes on the core's PMOS pair and on every output with a PTAT
+       cascode gate. 1.7 to 4.2 %/V, psrr at slow_hot 43.4 to 45.9 dB over 20
+       samples, at fast_hot 44.5 to 52.9 dB. Still missed.
+   * - bias
+     - 80 um output cascodes coupled 10 uA/V of 40 MHz ripple into ib1 and
+       broke the start-up reading.
+     - Gate-drain and well capacitance of wide cascodes.
+     - Cascodes 20/1 um at the core's current density.
+   * - dac
+     - At slow_cold the operating point of the op-amp, psrr and noise benches
+       reached a state with no reference current (vcmo 0 V, pg and vcp near
+       vdd).
+     - Every bias of the dac derives from the reference current, and the
+       ibias start-up shares were too small to turn the p units and switches
+       on at -40 C.
+     - A start-up leg (xst1 to xst4) pulls pg and vcp down until the n master
+       conducts, then turns off (st 15 to 21 mV).
+   * - opamp1 bench
+     - At slow_cold the bench reads -17.6 dB with the extracted integrator1:
+       the outputs settle 0.87 V apart while the dac and the virtual grounds
+       are at their intended levels.
+     - The servo carries 22 uA, which no dac or input current explains; not
+       found yet.
+     - Open, listed as pending. The modulator converts at slow_cold with the
+       same blocks (density 0.650).
+   * - quantizer layout
+     - quantizer_delay 2.20 ns at slow_cold and clock to d 6.42 ns on the
+       extracted netlist (schematic 1.30 ns and 4.45 ns).
+     - In the two-row layout every net with NMOS and PMOS pins crosses a 22
+       um channel, which puts about 20 fF on san and sap and 9 fF on each
+       delay-line node.
+     - Open: a compact latch cell with local wiring, and a delay line sized
+       with its wiring.
+   * - benches
+     - opamp1, opamp2, cmfb and quantizer decks carried their own .param line
+       with vdd = 1.2.
+     - A first-cut leftover; signoff writes the corner's parameters after it,
+       so the corner's supply was used, but the line misled a reader.
+     - The lines were removed; every bench takes its parameters from the
+       corner.
