@@ -33,7 +33,7 @@ build/gds/%.gds: layout/%.py $(wildcard layout/draw.py)
 # them has no figure yet, so the run is judged here by the figures it printed
 MODULATOR_RUN := build/signoff/ormct2.sim.modulator/spec/modulator/tt
 
-modulator: $(VENV)/ready
+modulator: $(VENV)/ready layout
 	@echo "modulator at tt: 200 clock cycles of transistors, several minutes on one core"
 	$(WITH_VENV) $(SIGNOFF) sim $(CONFIG) modulator --corner tt 2>&1 | tee build/modulator_tt.log
 	@grep -Eq '^modulator tt: .*density=' build/modulator_tt.log || { echo "the modulator run printed no density" >&2; exit 1; }
@@ -52,12 +52,12 @@ mismatch: $(VENV)/ready
 # each block's shortest bench once at the crossings outside the four corners
 CROSSINGS := cold_fast_passives,hot_fast_low_supply,hot_fast_low_supply_slow_passives
 
-crossings: $(VENV)/ready
+crossings: $(VENV)/ready layout
 	-$(WITH_VENV) $(SIGNOFF) sim benches/crossings.toml opamp1 opamp2 cmfb vref quantizer startup --corner $(CROSSINGS) --samples 0 --out build/crossings
 	@test -s build/crossings/spec/values.csv || { echo "the crossings run wrote no figures" >&2; exit 1; }
 	@echo "figures: build/crossings/spec/values.csv and build/crossings/spec/table.md"
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	$(WITH_VENV) $(SIGNOFF) run $(CONFIG)
 
 clean:

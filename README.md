@@ -69,7 +69,7 @@ signoff/pending. The CI run judges every row at every corner again.
 Two commands on a fresh machine, from the project root:
 
 ```
-make modulator    # the whole modulator at tt: density, supply current, build/modulator_tt.png
+make modulator    # draws the layouts, then the whole modulator at tt: density, supply current, build/modulator_tt.png
 make test         # the project's own tests (pytest)
 ```
 
