@@ -302,3 +302,11 @@ out of reach after three.
        so the corner's supply was used, but the line misled a reader.
      - The lines were removed; every bench takes its parameters from the
        corner.
+   * - bias
+     - The cascoded bias lost the operating point at slow_cold in the
+       modulator, opamp2, vref and psrr benches (transient op, timestep too
+       small).
+     - Not found in the time; the cascode gate and the dac's dead state
+       together change the solver's path.
+     - The plain outputs were taken back, so psrr stays missed at slow_hot
+       and fast_hot.
