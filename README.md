@@ -38,31 +38,30 @@ preamplifier (11 mV at the quantizer input). Its behavioural loop reads
 
 ## Results
 
-The figures below come from `signoff sim signoff/ormct2.toml BENCH --corner
-CORNER` on the committed netlists, with integrator1 and the quantizer simulated
-from their extracted layouts (`make layout` first). Limits are the
-specification's. The rows still open, with their best figures, are listed in
-signoff/pending, which CI prints, and in the datasheet section of this file
-below.
+The figures below come from one run of .ci/run on a clean clone of this
+revision (`signoff run` on each configuration in signoff/), with integrator1
+and the quantizer simulated from their extracted layouts. Limits are the
+specification's. The rows still open stand in signoff/pending with their
+reasons, and CI prints that list.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | View |
 |---|---|---|---|---|---|---|
-| convert_corners (density at 0.3 FS) | 0.63 to 0.67 | 0.650 | 0.650 | 0.650 | 0.650 | extracted integrator1 and quantizer, tt and slow_hot; slow_cold and fast_hot before the bias revision |
-| supply_current | at most 4.6 mA | 1.57 | | | | schematic, before the bias revision |
-| opamp1_gain | at least 45 dB | 52.4 | not measured | 48.2 | | extracted |
-| opamp1_gbw | at least 100 MHz | 141.9 | not measured | 167.2 | | extracted |
-| opamp1_pm | at least 55 deg | 60.7 | not measured | 59.8 | | extracted |
-| opamp2_pm | at least 45 deg | | 60.4 | 54.8 | | schematic |
-| cmfb_pm | at least 45 deg | | not measured | 53.2, 67.9 | | schematic, integrator1 extracted |
-| vref_pm | at least 45 deg | | 46.4 | | | schematic |
-| quantizer_delay | at most 2 ns | 1.07 | 2.20 (missed) | 1.91 | | extracted |
-| psrr (worst of 20) | at least 46 dB | 54.3 | | 43.4 (missed) | 44.5 (missed) | schematic dac and bias, extracted integrator1 |
-| bias_startup | at most 2 us | 0.13 | 0.23 | 0.19 | 0.35 | schematic |
-| noise (stretch) | at most 100 uVrms | 117.7 | 117.6 | 121.1 | 121.1 | schematic, before the layout |
+| convert_corners (density at 0.3 FS) | 0.63 to 0.67 | 0.644 | 0.656 | 0.650 | 0.650 | extracted integrator1 and quantizer |
+| supply_current | at most 4.6 mA | 1.58 | | | | same |
+| opamp1_gain | at least 45 dB | 52.4 | -17.6 (bench operating point, pending) | 48.2 | 51.6 | extracted |
+| opamp1_gbw | at least 100 MHz | 141.9 | 8.0 (same) | 167.2 | 186.6 | extracted |
+| opamp1_pm | at least 55 deg | 60.7 | 98.8 (same) | 59.8 | 60.7 | extracted |
+| opamp2_pm | at least 45 deg | 57.1 | 60.4 | 54.8 | 53.0 | schematic |
+| vref_pm | at least 45 deg | 54.6 | 46.4 | 65.1 | 64.5 | schematic |
+| quantizer_delay | at most 2 ns | 1.07 | 2.20 (missed) | 1.91 | 0.80 | extracted |
+| psrr, worst of 20 | at least 46 dB | 53.3 | 44.2 (missed) | 41.0 (missed) | 38.0 (missed) | extracted integrator1 |
+| bias_startup, worst of three ramps | at most 2 us | 0 | 0.13 | 0.14 | 0.30 | schematic |
+| time_constant (integrator1 alone) | 0.96 to 1.04 | met | met | | met | extracted |
+| quantizer_clock_to_d (quantizer alone) | at most 5 ns | 3.98 | 6.42 (missed) | | 2.75 | extracted |
 
-The runs behind the table are the working runs of the last revision, one
-bench at one corner. Empty cells and "not measured" are explained in
-signoff/pending. The CI run judges every row at every corner again.
+cmfb_pm gives no figure at slow_cold, and the noise estimate gives none on
+the extracted integrator1 (see signoff/pending). The whole CI run took 1575 s
+on 8 cores, of which the ormct2 configuration's rows took 1476 s.
 
 ## Use
 
