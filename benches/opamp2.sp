@@ -98,9 +98,9 @@ echo phase_start = $&phase_start
 meas ac crossover when loop_mag=1 fall=1
 meas ac phase_at find loop_phase at=crossover
 * The loop phase starts near +90 deg, where C1 sets beta and the op-amp is flat, and
-* must lie below 0 past the op-amp's dominant pole. A loop that still leads at the
+* must lie below 0 past the op-amp's dominant pole. A loop whose phase is still above 0 at the
 * crossover has a positive path around the second stage and a right half plane pole of
-* its own, which no phase margin describes, so the margin is given as minus that lead
+* its own, which no phase margin describes, so the margin is given as minus that phase
 * and the row fails.
 let pm_deg = (phase_at lt 0)*(180 + phase_at) - (phase_at ge 0)*phase_at
 echo pm_deg = $&pm_deg

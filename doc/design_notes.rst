@@ -135,7 +135,7 @@ out of reach after three.
      - A loop whose Miller capacitors were crossed printed a phase margin of
        265 deg.
      - The margin was 180 plus the phase at the crossover, whatever its sign.
-     - A loop that still leads at its crossover is given minus that lead as
+     - A loop whose phase is still above 0 at its crossover is given minus that phase as
        its margin, so the row fails. The planted fault opamp2_miller_crossed
        covers it.
    * - quantizer
