@@ -1,7 +1,7 @@
 .subckt integrator1 inp inn vgp vgn outp outn rref trim3 trim2 trim1 trim0 ibias vcmo vdd vss
 
 * input resistors, five 10 kohm units a side
-xrinp1 inp sp1 vss rppd w=1u l=38.64u b=0
+xrinp1 inp sp1 vss rppd w=1u l=38.64u b=0    ; 10 kohm unit, 50 kohm a side for 26 uVrms in band and Idac 10 uA
 xrinp2 sp1 sp2 vss rppd w=1u l=38.64u b=0
 xrinp3 sp2 sp3 vss rppd w=1u l=38.64u b=0
 xrinp4 sp3 sp4 vss rppd w=1u l=38.64u b=0
@@ -13,7 +13,7 @@ xrinn4 sn3 sn4 vss rppd w=1u l=38.64u b=0
 xrinn5 sn4 vgn vss rppd w=1u l=38.64u b=0
 
 * reference resistor
-xrrefa1 rref sra1 vss rppd w=1u l=38.64u b=0
+xrrefa1 rref sra1 vss rppd w=1u l=38.64u b=0    ; same unit as Rin, so Idac Rin/vref is a ratio in one array
 xrrefa2 sra1 sra2 vss rppd w=1u l=38.64u b=0
 xrrefa3 sra2 sra3 vss rppd w=1u l=38.64u b=0
 xrrefa4 sra3 sra4 vss rppd w=1u l=38.64u b=0
@@ -43,7 +43,7 @@ xcp vgp outn trim3 trim2 trim1 trim0 trim3b trim2b trim1b trim0b vdd vss integra
 xcn vgn outp trim3 trim2 trim1 trim0 trim3b trim2b trim1b trim0b vdd vss integrator1_trim
 
 * trim bit inverters
-xmi3n trim3b trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
+xmi3n trim3b trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u    ; trim bit inverters, static, minimum size
 xmi3p trim3b trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
 xmi2n trim2b trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
 xmi2p trim2b trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
@@ -58,10 +58,10 @@ xamp vgp vgn outp outn ibias vcmo vdd vss integrator1_opamp
 .subckt integrator1_trim vg out trim3 trim2 trim1 trim0 trim3b trim2b trim1b trim0b vdd vss
 
 * fixed part, 0.77 cnom
-xcf vg out cap_cmim w=35.77u l=35.77u
+xcf vg out cap_cmim w=35.77u l=35.77u    ; fixed part, 0.77 of C1 = 2.5 pF
 
 * bit 3, 8 units of cnom/30
-xc3_0 t3 out cap_cmim w=7.40u l=7.40u
+xc3_0 t3 out cap_cmim w=7.40u l=7.40u    ; unit of Cnom/30, one trim step of 3.3%
 xc3_1 t3 out cap_cmim w=7.40u l=7.40u
 xc3_2 t3 out cap_cmim w=7.40u l=7.40u
 xc3_3 t3 out cap_cmim w=7.40u l=7.40u
@@ -70,7 +70,7 @@ xc3_5 t3 out cap_cmim w=7.40u l=7.40u
 xc3_6 t3 out cap_cmim w=7.40u l=7.40u
 xc3_7 t3 out cap_cmim w=7.40u l=7.40u
 xmn3 t3 trim3 vg vss sg13_lv_nmos w=64u l=0.5u ng=8 as=13.6p ad=10.88p ps=43.4u pd=34.72u                                  ; ron 0.6 kohm at slow_cold, 0.45 ns with 0.67 pf
-xmp3 t3 trim3b vg vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u
+xmp3 t3 trim3b vg vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u    ; pmos half of the transmission gate, keeps ron flat near 0.6 V
 
 * bit 2, 4 units of cnom/30
 xc2_0 t2 out cap_cmim w=7.40u l=7.40u
@@ -122,7 +122,7 @@ xccn zn outn cap_cmim w=23.2u l=23.2u
 * common-mode feedback
 * 200 kohm a side, narrow to keep its capacitance off the outputs. Each is eight series units
 * of 48.01 um, shorter than 386/8 by the seven added pairs of contact heads.
-xrsp1 outp rsp1 vss rppd w=0.5u l=48.01u b=0
+xrsp1 outp rsp1 vss rppd w=0.5u l=48.01u b=0    ; one of eight series units of the 200 kohm sense resistor, split for the layout
 xrsp2 rsp1 rsp2 vss rppd w=0.5u l=48.01u b=0
 xrsp3 rsp2 rsp3 vss rppd w=0.5u l=48.01u b=0
 xrsp4 rsp3 rsp4 vss rppd w=0.5u l=48.01u b=0
