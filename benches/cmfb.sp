@@ -62,8 +62,11 @@ iinj2 0 xload.xamp.cmg dc 0 ac 0
 .nodeset v(vgp)=0.6 v(vgn)=0.6 v(outp)=0.6 v(outn)=0.6 v(out2p)=0.6 v(out2n)=0.6
 .nodeset v(vcmo)=0.6 v(rref)=0.5 v(vref)=0.5
 
-* rshunt gives the off trim plates a dc path, without it the operating point fails
-.options rshunt=1e11
+* rshunt gives the off trim plates a dc path, without it the operating point fails.
+* At slow_cold with the extracted integrator1 the search fails at the default 1 uV node
+* tolerance and falls back to a transient operating point, in which the 1e6 H servo can't
+* settle, so 10 uV is allowed.
+.options rshunt=1e11 itl1=1000 vntol=1e-5
 
 * Middlebrook double injection: tv = -v(cmc)/v(cmg) from the voltage run,
 * ti = i(cmg to cmc)/i(into the cmg side) from the current run, and the loop gain is
@@ -87,6 +90,18 @@ echo out1_cm = $&out1_cm
 echo out2_cm = $&out2_cm
 echo out1_cm_error_mv = $&out1_cm_error_mv
 echo out2_cm_error_mv = $&out2_cm_error_mv
+
+* The servos hold each pair of outputs within about 10 mV (0.5 uA in 20 kohm). Outputs
+* further apart come from an unsettled transient operating point, and no figure is printed.
+let out1_split_mv = abs(v(outp) - v(outn))*1e3
+let out2_split_mv = abs(v(out2p) - v(out2n))*1e3
+echo out1_split_mv = $&out1_split_mv
+echo out2_split_mv = $&out2_split_mv
+set valid = 1
+if out1_split_mv > 50 | out2_split_mv > 50
+  echo no valid operating point
+  set valid = 0
+end
 
 * op-amp 1
 alter vinj1 acmag=1
@@ -119,7 +134,9 @@ meas ac phase1 find loop_phase at=crossover1
 meas ac turn1 when loop_phase=180 rise=1
 meas ac cmfb1_gain_at_turn_db find loop_db at=turn1
 let pm_deg = (180 - abs(phase1 - 360*floor(phase1/360 + 0.5)))*(2*(cmfb1_gain_at_turn_db gt 0) - 1)
-echo pm_deg = $&pm_deg
+if $valid
+  echo pm_deg = $&pm_deg
+end
 let cmfb1_crossover_mhz = crossover1/1e6
 echo cmfb1_crossover_mhz = $&cmfb1_crossover_mhz
 
@@ -133,7 +150,9 @@ meas ac phase2 find loop_phase at=crossover2
 meas ac turn2 when loop_phase=180 rise=1
 meas ac cmfb2_gain_at_turn_db find loop_db at=turn2
 let pm_deg = (180 - abs(phase2 - 360*floor(phase2/360 + 0.5)))*(2*(cmfb2_gain_at_turn_db gt 0) - 1)
-echo pm_deg = $&pm_deg
+if $valid
+  echo pm_deg = $&pm_deg
+end
 let cmfb2_crossover_mhz = crossover2/1e6
 echo cmfb2_crossover_mhz = $&cmfb2_crossover_mhz
 .endc

@@ -61,8 +61,11 @@ iinjn 0 outn dc 0 ac 0
 .nodeset v(vgp)=0.6 v(vgn)=0.6 v(outp)=0.6 v(outn)=0.6 v(out2p)=0.6 v(out2n)=0.6
 .nodeset v(vcmo)=0.6 v(rref)=0.5 v(vref)=0.5
 
-* rshunt gives the off trim plates a dc path, without it the operating point fails
-.options rshunt=1e11 itl1=1000
+* rshunt gives the off trim plates a dc path, without it the operating point fails.
+* At slow_cold with the extracted integrator1 the search fails at the default 1 uV node
+* tolerance and falls back to a transient operating point, in which the 1e6 H servo can't
+* settle, so 10 uV is allowed.
+.options rshunt=1e11 itl1=1000 vntol=1e-5
 
 .control
 set num_threads=1
@@ -76,18 +79,27 @@ echo out_cm = $&out_cm
 echo out_cm_error_mv = $&out_cm_error_mv
 echo idd_ma = $&idd_ma
 
+* The servo holds the outputs within about 10 mV of each other (0.5 uA in 20 kohm). Outputs
+* further apart come from an unsettled transient operating point, and no figure is printed.
+let out_split_mv = abs(v(outp) - v(outn))*1e3
+echo out_split_mv = $&out_split_mv
+set valid = 1
+if out_split_mv > 50
+  echo no valid operating point, the outputs are $&out_split_mv mV apart
+  set valid = 0
+end
+
 * open-loop gain read at the ports with the input driven
 ac dec 40 1k 3g
 let gain = (v(outp) - v(outn))/(v(vgp) - v(vgn))
 let gain_mag = mag(gain)
 let gain_mag_db = db(gain)
-meas ac gain_db find gain_mag_db at=10k
+meas ac gain_10k_db find gain_mag_db at=10k
 * C1 carries vg straight to the output, so above about 200 MHz the ratio flattens near
 * C1/(C1 + Cload) and its unity crossing says little. The unity-gain frequency is taken as
 * the gain-bandwidth product at 10 MHz, inside the -20 dB/decade region.
 meas ac gain_10m find gain_mag at=10meg
 let gbw_mhz = gain_10m*10
-echo gbw_mhz = $&gbw_mhz
 
 * The loop can't be cut inside the cell, so it is taken as two runs. With the
 * input quiet and a current pushed into the outputs, the network alone sets
@@ -111,7 +123,13 @@ meas ac phase_at find loop_phase at=crossover
 * its own, which no phase margin describes, so the margin is given as minus that phase
 * and the row fails.
 let pm_deg = (phase_at lt 0)*(180 + phase_at) - (phase_at ge 0)*phase_at
-echo pm_deg = $&pm_deg
+if $valid
+  let gain_db = ac1.gain_10k_db
+  echo gain_db = $&gain_db
+  let gbw_mhz = ac1.gbw_mhz
+  echo gbw_mhz = $&gbw_mhz
+  echo pm_deg = $&pm_deg
+end
 let crossover_mhz = crossover/1e6
 echo crossover_mhz = $&crossover_mhz
 .endc

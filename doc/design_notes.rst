@@ -283,10 +283,14 @@ out of reach after three.
      - At slow_cold the bench reads -17.6 dB with the extracted integrator1:
        the outputs settle 0.87 V apart while the dac and the virtual grounds
        are at their intended levels.
-     - The servo carries 22 uA, which no dac or input current explains; not
-       found yet.
-     - Open, listed as pending. The modulator converts at slow_cold with the
-       same blocks (density 0.650).
+     - The operating point search failed (gmin stepping on integrator2,
+       source stepping on the extracted integrator1 with the dac) and fell
+       back to a transient operating point, in which the 1e6 H servo can't
+       settle. The 22 uA was the unsettled servo.
+     - A 10 uV node tolerance (vntol) in the opamp1 and cmfb benches, whose
+       search then completes by source stepping, and no figure when the
+       outputs sit more than 50 mV apart. 52.9 dB, 110.3 MHz and 62.5 deg
+       at slow_cold extracted, cmfb_pm 55.6 and 70.8 deg.
    * - quantizer layout
      - quantizer_delay 2.20 ns at slow_cold and clock to d 6.42 ns on the
        extracted netlist (schematic 1.30 ns and 4.45 ns).
