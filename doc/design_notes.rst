@@ -279,6 +279,10 @@ out of reach after three.
        on at -40 C.
      - A start-up leg (xst1 to xst4) pulls pg and vcp down until the n master
        conducts, then turns off (st 15 to 21 mV).
+       The dac_startup bench powers bias and dac up from 0 V and sees the
+       reference settle at every corner. Without the leg the reference stays
+       at 0 V at tt and slow_cold (the planted fault
+       dac_startup_leg_missing).
    * - opamp1 bench
      - At slow_cold the bench reads -17.6 dB with the extracted integrator1:
        the outputs settle 0.87 V apart while the dac and the virtual grounds
