@@ -51,11 +51,15 @@ mismatch: $(VENV)/ready
 
 # each block's shortest bench once at the crossings outside the four corners
 CROSSINGS := cold_fast_passives,hot_fast_low_supply,hot_fast_low_supply_slow_passives
+CROSSINGS_RUN := $(SIGNOFF) sim benches/crossings.toml opamp1 opamp2 cmfb vref quantizer startup --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings
 
+# signoff sim exits 1 while a row is missed, so the run is judged by the figures it wrote
 crossings: $(VENV)/ready layout
-	-$(WITH_VENV) $(SIGNOFF) sim benches/crossings.toml opamp1 opamp2 cmfb vref quantizer startup --corner $(CROSSINGS) --samples 0 --out build/crossings
+	rm -rf build/crossings
+	-$(WITH_VENV) $(CROSSINGS_RUN)
 	@test -s build/crossings/spec/values.csv || { echo "the crossings run wrote no figures" >&2; exit 1; }
-	@echo "figures: build/crossings/spec/values.csv and build/crossings/spec/table.md"
+	$(PYTHON) benches/crossings_summary.py build/crossings/spec benches/crossings.toml signoff/pending "$(CROSSINGS_RUN)" "$$(git describe --always --dirty)" > build/crossings.rst
+	cp build/crossings.rst doc/crossings.rst
 
 signoff: $(VENV)/ready layout
 	$(WITH_VENV) $(SIGNOFF) run $(CONFIG)
