@@ -318,3 +318,24 @@ out of reach after three.
        together change the solver's path.
      - The plain outputs were taken back, so psrr stays missed at slow_hot
        and fast_hot.
+   * - dac
+     - psrr 38.0 dB at fast_hot and 41.0 dB at slow_hot, worst of 20
+       (attempt 6).
+     - The start-up pull-downs xst3 and xst4 (1/1 um) leaked at 125 C with
+       a current that rose with vdd, so pg did not follow vdd and rref moved
+       0.43 mV/V from dc up (9 uV/V at 27 C).
+     - xst3 and xst4 at 0.5/4 um. fast_hot 49.3 to 52.8 dB over 20 samples,
+       start-up unchanged (0.26 us at slow_cold).
+   * - dac
+     - psrr 41.4 dB at slow_hot after attempt 6 (attempt 7).
+     - vcp moved 18 mV/V against vdd. Its sink, a unit copy at ng under a
+       cascode at vcn, had 0.06 V across the cascode and 0.34 V across a
+       unit whose vdsat is 0.29 V, so it carried 1 uA/V of the ripple.
+     - Sink from a copy of the tail diode xb7 (vdsat 0.18 V) under a weak
+       inversion cascode with its gate on nb. slow_hot 43.2 to 48.1 dB and
+       slow_cold 43.9 to 47.3 dB over 20 samples. Still missed. The P unit
+       keeps 0.14 V at slow_cold and 0.23 V at slow_hot, the cell's drain
+       sits at vcm against the replica's vref, and op-amp 1's mismatch turns
+       the bias core's 8.7 mV/V at p into a differential error. Moving vcp
+       either way or shifting the replica's drain to vcm traded one corner or
+       one cell against the other.

@@ -3,8 +3,8 @@
 * bias from ibias
 xb0 ibias ibias vss vss sg13_lv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                               ; 10 uA in
 xb1 vcp ibias vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                ; about 0.3 uA, starts the cascode bias
-xb5 nc ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; 10 uA from the n master, so every bias tracks the cells
-xb11 vcp vcn nc vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                 ; cascode, so vcp follows vdd
+xb5 nc vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; copy of the tail diode xb7, 10 uA at a vdsat low enough to leave the cascode room at slow_hot
+xb11 vcp nb nc vss sg13_lv_nmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                              ; weak inversion with its gate on nb, so nc sits at 0.13 to 0.22 v and both stay saturated under vcp (0.39 v at slow_hot)
 xb2 vcp vcp vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u                                    ; vcp, leaves 0.23 v on the p units and 0.23 v on their switches at slow_hot
 xb3 vcn vcp vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                  ; about 0.5 uA, starts the vcn stack
 xb9 pv pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; 10 uA into the vcn stack, held against vdd by the loop
@@ -98,8 +98,8 @@ xk2 ik0 vcp pk vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=2
 * both down until the n master conducts.
 xst1 st vss vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                   ; about 1 uA pull-up
 xst2 st ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; n unit copy sinks 10 uA once running, holds st low
-xst3 pg st vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                      ; small, so its drain adds under 2 fF to vss on pg
-xst4 vcp st vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                     ; the same on vcp
+xst3 pg st vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                    ; long: at 1/1 um its off leakage at 125 C grew with vdd and moved rref 0.43 mV/V
+xst4 vcp st vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                   ; the same on vcp
 
 * wire loads
 xw1 outp vss cparasitic c=20f                                                                                            ; dac to vgp route
