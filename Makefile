@@ -25,7 +25,7 @@ DRAWN := $(wildcard layout/integrator1.py layout/quantizer.py)
 
 layout: $(patsubst layout/%.py,build/gds/%.gds,$(DRAWN))
 
-build/gds/%.gds: layout/%.py $(wildcard layout/draw.py)
+build/gds/%.gds: layout/%.py $(wildcard layout/draw.py) ip/%.spice
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@
 
