@@ -79,7 +79,7 @@ xmr4n r2 q vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * threshold to switch early and keep their corner-dependent share of the delay small
 xmd1n n1 clki vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; on-resistance well below the 25 kOhm
 xmd1p n1 clki vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrd1 n1 n1c vss rppd w=0.5u l=44u b=0                                                        ; 23 kOhm with xcd1 and about 4 fF of drawn wiring on n1c, d 2.1 to 4.7 ns after clk
+xrd1 n1 n1c vss rppd w=0.5u l=44u b=0                                                        ; 23 kOhm with xcd1 and about 4 fF of drawn wiring on n1c, d 2.0 to 4.7 ns after clk
 xcd1 n1c vss cap_cmim w=6u l=6u                                                              ; 54 fF
 xmd2n n2 n1c vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u       ; high threshold, small load on the rc node
 xmd2p n2 n1c vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
