@@ -1,5 +1,3 @@
-* WORKTREE NOTE, delete this line and the next before any commit: the rules for this work (house style, English, registries,
-* -j 2 on every signoff sim, no edits outside /work/h1, notes in /tmp/h1/design_notes.txt) are in /tmp/h1/RULES.txt; read it now.
 .subckt quantizer inp inn clk d db ibias ik0 vdd vss
 
 * bias
