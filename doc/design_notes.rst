@@ -301,8 +301,11 @@ out of reach after three.
      - In the two-row layout every net with NMOS and PMOS pins crosses a 22
        um channel, which puts about 20 fF on san and sap and 9 fF on each
        delay-line node.
-     - Open: a compact latch cell with local wiring, and a delay line sized
-       with its wiring.
+     - PMOS row 1 um above the NMOS row with the tracks over both, the
+       StrongARM between its output buffers with the SR latch beside it, the
+       delay line in a bank of its own, and delay resistors from 48 to 44 um
+       for their drawn wiring. san and sap 14.6 fF, clki 12.8 fF, RC nodes
+       3.6 and 4.3 fF. 1.87 ns and 4.65 ns at slow_cold.
    * - benches
      - opamp1, opamp2, cmfb and quantizer decks carried their own .param line
        with vdd = 1.2.
@@ -339,3 +342,25 @@ out of reach after three.
        the bias core's 8.7 mV/V at p into a differential error. Moving vcp
        either way or shifting the replica's drain to vcm traded one corner or
        one cell against the other.
+   * - quantizer layout
+     - +1 mV decided low at slow_cold or fast_hot on three intermediate
+       drawings.
+     - Small wiring asymmetries that added up to more than 1.3 mV at the
+       latch: the clock buffer's wire beside pon, san and sap tracks at
+       different heights, and a clki track reaching one buffer only.
+     - Clock buffer left of the latch, pair tracks only where no pin or
+       PMOS device lies under them, clki as long on both sides. The latch
+       side couplings match within 0.04 fF.
+   * - quantizer layout
+     - With the k0 cell beside the output drivers the bench gave no figure at
+       fast_hot.
+     - pon and pop ran the whole bank (49 fF), and the k0 readings of the
+       short and full runs differed by 0.7 %, so the latch saw 1.05 to 1.08
+       mV.
+     - The k0 cell back beside the preamp (pon and pop 34 fF).
+   * - layout scripts
+     - Two builds of the quantizer gave different tracks, and a changed
+       resistor length was not redrawn.
+     - Nets of equal length were taken in set order, and the GDS did not
+       depend on its netlist in the Makefile.
+     - Ties broken by name, and build/gds/NAME.gds depends on ip/NAME.spice.
