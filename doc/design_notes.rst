@@ -342,6 +342,13 @@ out of reach after three.
        the bias core's 8.7 mV/V at p into a differential error. Moving vcp
        either way or shifting the replica's drain to vcm traded one corner or
        one cell against the other.
+   * - bias
+     - psrr 43.2 dB at slow_hot in sample 11 after attempt 7 (attempt 8).
+     - ib1 rippled 8.6 mV/V at its gate, taken for the path by which op-amp
+       1's mismatch reaches the output.
+     - Core and output PMOS at 160/12 um halved the ripple at ib1, but the
+       worst sample read 43.24 dB (from 43.20), so that path is not the one
+       that sets the spread. Taken back, psrr stays pending.
    * - quantizer layout
      - +1 mV decided low at slow_cold or fast_hot on three intermediate
        drawings.
