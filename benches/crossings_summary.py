@@ -1,10 +1,11 @@
 """doc/crossings.rst from the figures and row table that signoff sim wrote for benches/crossings.toml."""
 
-import csv
-import math
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figures import read_figures
 
 
 class SummaryError(ValueError):
@@ -46,25 +47,12 @@ def read_config(path, root=None):
 
 def read_values(path, crossings):
     """{row: {corner: [value in the order printed]}}; every line must be at one of the crossings."""
-    path = Path(path)
-    if not path.is_file():
-        raise SummaryError(f"{path} is missing")
     values = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise SummaryError(f"{path}: no header with row, where and value")
-        for number, line in enumerate(reader, 2):
-            corner = (line["where"] or "").split(" ")[0]
-            if corner not in crossings:
-                raise SummaryError(f"{path}:{number}: {line['where']!r} is not at a crossing")
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise SummaryError(f"{path}:{number}: {line['value']!r} is not a number") from None
-            if not math.isfinite(value):
-                raise SummaryError(f"{path}:{number}: {value} is not finite")
-            values.setdefault(line["row"], {}).setdefault(corner, []).append(value)
+    for number, row, where, value in read_figures(path, SummaryError):
+        corner = where.split(" ")[0]
+        if corner not in crossings:
+            raise SummaryError(f"{path}:{number}: {where!r} is not at a crossing")
+        values.setdefault(row, {}).setdefault(corner, []).append(value)
     if not values:
         raise SummaryError(f"{path} holds no figures")
     return values

@@ -1,10 +1,12 @@
 """Mean, sigma and worst of each mismatch row from a signoff values.csv, as doc/mismatch.rst."""
 
-import csv
 import math
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figures import read_figures
 
 
 class SummaryError(ValueError):
@@ -16,25 +18,12 @@ SAMPLE = re.compile(r"^(?P<corner>\w+) sample (?P<sample>\d+)$")
 
 def read_samples(path):
     """{(row, corner): [value by sample]} from values.csv; every line must be a sample."""
-    path = Path(path)
-    if not path.is_file():
-        raise SummaryError(f"{path} is missing")
     samples = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise SummaryError(f"{path}: no header with row, where and value")
-        for number, line in enumerate(reader, 2):
-            where = SAMPLE.match(line["where"] or "")
-            if not where:
-                raise SummaryError(f"{path}:{number}: {line['where']!r} is not 'CORNER sample N'")
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise SummaryError(f"{path}:{number}: {line['value']!r} is not a number") from None
-            if not math.isfinite(value):
-                raise SummaryError(f"{path}:{number}: {value} is not finite")
-            samples.setdefault((line["row"], where["corner"]), {})[int(where["sample"])] = value
+    for number, row, where, value in read_figures(path, SummaryError):
+        match = SAMPLE.match(where)
+        if not match:
+            raise SummaryError(f"{path}:{number}: {where!r} is not 'CORNER sample N'")
+        samples.setdefault((row, match["corner"]), {})[int(match["sample"])] = value
     if not samples:
         raise SummaryError(f"{path} holds no samples")
     return {key: [by_sample[k] for k in sorted(by_sample)] for key, by_sample in samples.items()}

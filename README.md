@@ -33,7 +33,7 @@ preamplifier (11 mV at the quantizer input). Its behavioural loop reads
 | integrator2 | ip/integrator2.spice | op-amp 2 with resistive CMFB, R2, Rz, C2 with the trim | schematic |
 | quantizer | ip/quantizer.spice, layout/quantizer.py | clock buffer, degenerated preamp with the k0 cell, StrongARM, NAND SR latch, RC delay line, retiming flip-flop, output drivers | drawn, extracted |
 | dac | ip/dac.spice | reference op-amp driving a replica of the cells at four times their current, P and N cells with cascoded steering switches, switch drivers, vcmo and ik0 copies, start-up | schematic |
-| bias | ip/bias.spice | cascoded beta multiplier with start-up, four cascoded 10 uA outputs | schematic |
+| bias | ip/bias.spice | beta multiplier with NMOS cascodes and start-up, four 10 uA PMOS outputs | schematic |
 | top | ip/ormct2.spice | the five blocks and the nets between them | |
 
 ## Results
@@ -100,6 +100,7 @@ common mode (vg_cm).
 | psrr | .ac deck, int1 with dac and bias | psrr_db at 100 kHz, vg_cm | psrr |
 | quantizer | .tran deck, post benches/quantizer_worst.py | delay_ns (worst of 8), retime_margin_ns | quantizer_delay |
 | startup | .tran deck, post benches/startup_settle.py | settle_us | bias_startup |
+| dac_startup | .tran deck from 0 V, post benches/dac_startup_settle.py | dac_settle_us, rref_error_mv | none (the planted fault dac_startup_leg_missing) |
 | noise | .noise deck, post benches/noise_contributors.py | vn_uvrms, largest contributors | noise (stretch) |
 | dac_edge | .tran deck | rise_ns, fall_ns, edge_skew_ps | none (recorded) |
 
@@ -112,7 +113,7 @@ Other records, outside CI: `make mismatch` (doc/mismatch.rst, 100 fixed seeds
 at tt and slow_hot of op-amp 1's offset, the DAC gain Idac Rin/vref, the P and
 N cell difference and the DAC edge skew), and `make crossings`, which runs each
 block's shortest bench at the three crossings of the specification's ranges
-(benches/crossings.toml). The crossings have not been run on this revision.
+(benches/crossings.toml) and writes doc/crossings.rst, which names its run.
 
 The drawn blocks have configurations of kind analog of their own:
 signoff/integrator1.toml (row time_constant, Rin C1 at the corner's trim code,
