@@ -8,12 +8,12 @@ xb11 vcp nb nc vss sg13_lv_nmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u
 xb2 vcp vcp vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u                                    ; vcp, leaves 0.23 v on the p units and 0.23 v on their switches at slow_hot
 xb3 vcn vcp vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                  ; about 0.5 uA, starts the vcn stack
 xb9 pv pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; 10 uA into the vcn stack, held against vdd by the loop
-xb10 vcn vcp pv vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                 ; copy of the p switch
+xb10 vcn vcp pv vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; copy of the p switch
 xb8 vcn vcn nb vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                   ; four n switches wide, so vcn leaves 0.17 v on xb10 at slow_hot and the n unit keeps 0.37 v
 xb4 nb nb vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; n unit as diode, so the n units see their own vgs as vds
 xb6 vtn vcp vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                  ; about 0.5 uA, starts the tail
 xb12 pt pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                ; 10 uA into the tail diode, held against vdd by the loop
-xb13 vtn vcp pt vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                 ; copy of the p switch
+xb13 vtn vcp pt vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; copy of the p switch
 xb7 vtn vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                  ; tail diode, wide for a low vdsat
 xcbp vcp vdd cap_cmim w=60u l=60u                                                                                        ; holds vcp on vdd through ripple and switch charge
 xcbn vcn vss cap_cmim w=40u l=40u                                                                                        ; holds vcn through switch charge
@@ -40,21 +40,22 @@ xr1 pr pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd
 xr2 pr pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; p unit
 xr3 pr pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; p unit
 xr4 pr pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; p unit
-xs1 rref vcp pr vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                 ; replica switch, always on
-xs2 rref vcp pr vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                 ; replica switch
-xs3 rref vcp pr vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                 ; replica switch
-xs4 rref vcp pr vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                 ; replica switch
+xs1 rref vcp pr vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; replica switch, always on
+xs2 rref vcp pr vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; replica switch
+xs3 rref vcp pr vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; replica switch
+xs4 rref vcp pr vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; replica switch
 
 * n mirror master, fed by four p units
 xq1 pq pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; p unit
 xq2 pq pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; p unit
 xq3 pq pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; p unit
 xq4 pq pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; p unit
-xt1 ng vcp pq vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                   ; copy of the p switch
-xt2 ng vcp pq vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                   ; copy of the p switch
-xt3 ng vcp pq vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                   ; copy of the p switch
-xt4 ng vcp pq vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                   ; copy of the p switch
-xo1 ng vdd pq vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                     ; off switch copy, a single one nulls the supply coupling left at the virtual grounds (four overcorrect)
+xt1 ng vcp pq vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                   ; copy of the p switch
+xt2 ng vcp pq vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                   ; copy of the p switch
+xt3 ng vcp pq vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                   ; copy of the p switch
+xt4 ng vcp pq vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                   ; copy of the p switch
+xo1 ng vdd pq vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; off switch copy on the n master, so the n cell carries the p cell's off-switch coupling
+xo2 ng vdd pq vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; second copy, two balance the two held states with the 40 um switches (one left 47 dB in the low state at slow_cold)
 xn1 ng ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; n unit as diode, vds equal to the cell's through vcn
 xn2 ng ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; n unit
 xn3 ng ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; n unit
@@ -62,8 +63,8 @@ xn4 ng ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.6
 
 * p cell
 xc1 ps pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; 10 uA, a quarter of the replica
-xc3 outp gpp ps vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                 ; saturated when on, cascodes xc1
-xc4 outn gpn ps vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                 ; matched to xc3
+xc3 outp gpp ps vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; cascodes xc1 when on, 40 um for a vsg that leaves xc1 out of triode at slow_cold (20 um left it 0.14 V)
+xc4 outn gpn ps vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; matched to xc3
 
 * n cell
 xc5 ns ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; 10 uA, a quarter of the n master
@@ -71,10 +72,10 @@ xc7 outp gnp ns vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=
 xc8 outn gnn ns vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                 ; matched to xc7
 
 * p switch drivers, between vdd and vcp
-xd1 gpn d vcp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                                   ; fast fall, p pair crosses low
-xd2 gpn d vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                  ; weak pull-up
-xd3 gpp db vcp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                                  ; fast fall, p pair crosses low
-xd4 gpp db vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                 ; weak pull-up
+xd1 gpn d vcp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                                   ; fast fall, p pair crosses low
+xd2 gpn d vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; weak pull-up
+xd3 gpp db vcp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                                  ; fast fall, p pair crosses low
+xd4 gpp db vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                 ; weak pull-up
 
 * n switch drivers, between vss and vcn
 xd5 gnp db vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                 ; weak pull-down
@@ -84,13 +85,13 @@ xd8 gnn d vcn vcn sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 
 * vcmo
 xm1 pm pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; 10 uA, p unit
-xm2 vcmo vcp pm vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                 ; copy of the p switch
+xm2 vcmo vcp pm vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; copy of the p switch
 xrm vcmo vss vss rppd w=1u l=233.3u b=0                                                                                  ; 60 kohm, 0.6 v at 10 uA
 xcm vcmo vss cap_cmim w=30u l=30u                                                                                        ; 1.35 pf, keeps ripple off vcmo
 
 * k0 current for the quantizer
 xk1 pk pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; 10 uA, p unit
-xk2 ik0 vcp pk vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u                                  ; copy of the p switch
+xk2 ik0 vcp pk vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                  ; copy of the p switch
 
 * start-up
 * With no reference current pg and vcp both sit near vdd, so every p unit and switch is
