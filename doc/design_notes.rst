@@ -349,6 +349,19 @@ out of reach after three.
      - Core and output PMOS at 160/12 um halved the ripple at ib1, but the
        worst sample read 43.24 dB (from 43.20), so that path is not the one
        that sets the spread. Taken back, psrr stays pending.
+   * - dac
+     - psrr 43.2 dB at slow_hot and 43.9 dB at slow_cold after attempt 8
+       (attempt 9).
+     - The P cell's ripple set both: the 20/0.5 um switch needed so much vsg
+       that the P unit kept 0.14 V at slow_cold and 0.23 V at slow_hot, near
+       its vdsat, so it turned the switch's source ripple into current.
+     - Every P switch and its copies at 40/0.5 um, their drivers twice as
+       wide, and two off-switch copies on the n master (one left the low
+       state at 47 dB at slow_cold). Worst of 20: tt 57.4, slow_cold 50.5,
+       slow_hot 46.3, fast_hot 51.2 dB. The switching charge error per edge
+       grew from 28 to 38 fC of a 990 fC pulse at tt, symmetric in rise and
+       fall, so the loop sees about 0.25 ns more delay. vref_pm at slow_cold
+       45.9 deg.
    * - quantizer layout
      - +1 mV decided low at slow_cold or fast_hot on three intermediate
        drawings.
