@@ -362,6 +362,14 @@ out of reach after three.
        grew from 28 to 38 fC of a 990 fC pulse at tt, symmetric in rise and
        fall, so the loop sees about 0.25 ns more delay. vref_pm at slow_cold
        45.9 deg.
+   * - dac
+     - The DAC's edge skew over 100 seeds rose from 24 and 43 ps worst (tt,
+       slow_hot) to 77 and 120 ps with the 40 um switches.
+     - The switch gates fall towards vcp at about 0.6 V/ns, so the switches'
+       threshold mismatch becomes timing. Stronger drivers did not speed the
+       gate, which is held by the charge the switches return to vcp.
+     - Open, no row sets it. The model takes the skew from the mismatch
+       record.
    * - quantizer layout
      - +1 mV decided low at slow_cold or fast_hot on three intermediate
        drawings.
