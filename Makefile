@@ -46,7 +46,7 @@ MISMATCH_RUN := $(SIGNOFF) sim benches/mismatch.toml offset dac_gain dac_edge --
 
 mismatch: $(VENV)/ready
 	$(WITH_VENV) $(MISMATCH_RUN)
-	$(PYTHON) benches/mismatch_summary.py build/mismatch/spec/values.csv 100 "$(MISMATCH_RUN)" > build/mismatch.rst
+	$(PYTHON) benches/mismatch_summary.py build/mismatch/spec/values.csv 100 "$(MISMATCH_RUN)" "$$(git describe --always --dirty)" > build/mismatch.rst
 	cp build/mismatch.rst doc/mismatch.rst
 
 # each block's shortest bench once at the crossings outside the four corners
