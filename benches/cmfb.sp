@@ -65,8 +65,9 @@ iinj2 0 xload.xamp.cmg dc 0 ac 0
 * rshunt gives the off trim plates a dc path, without it the operating point fails.
 * At slow_cold with the extracted integrator1 the search fails at the default 1 uV node
 * tolerance and falls back to a transient operating point, in which the 1e6 H servo can't
-* settle, so 10 uV is allowed.
-.options rshunt=1e11 itl1=1000 vntol=1e-5
+* settle, so 10 uV is allowed. The ac runs after the first search fail in gmin stepping
+* and then in source stepping from where it stopped, so gmin stepping is skipped.
+.options rshunt=1e11 itl1=1000 vntol=1e-5 gminsteps=0
 
 * Middlebrook double injection: tv = -v(cmc)/v(cmg) from the voltage run,
 * ti = i(cmg to cmc)/i(into the cmg side) from the current run, and the loop gain is

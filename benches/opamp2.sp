@@ -62,8 +62,10 @@ iinjn 0 outn dc 0 ac 0
 * start the dac's reference loop away from its state near zero current
 .nodeset v(vcmo)=0.6 v(rref)=0.5 v(vref)=0.5
 
-* rshunt gives the off trim plates a dc path, without it the operating point fails
-.options rshunt=1e11
+* rshunt gives the off trim plates a dc path, without it the operating point fails.
+* At slow_cold the search fails at the default 1 uV node tolerance and falls back to a
+* transient operating point that the 1e6 H servo never lets finish, so 10 uV is allowed.
+.options rshunt=1e11 itl1=1000 vntol=1e-5
 
 .control
 set num_threads=1

@@ -392,3 +392,14 @@ out of reach after three.
      - Nets of equal length were taken in set order, and the GDS did not
        depend on its netlist in the Makefile.
      - Ties broken by name, and build/gds/NAME.gds depends on ip/NAME.spice.
+   * - opamp2 and cmfb benches
+     - At slow_cold ngspice had not finished after 30 minutes in CI once the
+       dac switches were 40 um.
+     - The operating point searches failed and fell back to transient
+       operating points that the 1e6 H servos never let settle. In the cmfb
+       bench the first search converged and the ones before each ac run
+       failed in gmin stepping, then in source stepping from where it had
+       stopped.
+     - The 10 uV node tolerance of the opamp1 bench in opamp2, and gmin
+       stepping skipped in cmfb. opamp2_pm 60.4 deg and cmfb_pm 55.6 and
+       70.8 deg at slow_cold, all four corners converge.
