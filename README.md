@@ -40,28 +40,28 @@ preamplifier (11 mV at the quantizer input). Its behavioural loop reads
 
 The figures below come from one run of .ci/run on a clean clone of this
 revision (`signoff run` on each configuration in signoff/), with integrator1
-and the quantizer simulated from their extracted layouts. Limits are the
-specification's. The rows still open stand in signoff/pending with their
-reasons, and CI prints that list.
+and the quantizer simulated from their extracted layouts and the other blocks
+from their schematics. Limits are the specification's. The rows still open
+stand in signoff/pending with their reasons, and CI prints that list.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | View |
 |---|---|---|---|---|---|---|
-| convert_corners (density at 0.3 FS) | 0.63 to 0.67 | 0.644 | 0.656 | 0.650 | 0.650 | extracted integrator1 and quantizer |
-| supply_current | at most 4.6 mA | 1.58 | | | | same |
-| opamp1_gain | at least 45 dB | 52.4 | -17.6 (bench operating point, pending) | 48.2 | 51.6 | extracted |
-| opamp1_gbw | at least 100 MHz | 141.9 | 8.0 (same) | 167.2 | 186.6 | extracted |
-| opamp1_pm | at least 55 deg | 60.7 | 98.8 (same) | 59.8 | 60.7 | extracted |
-| opamp2_pm | at least 45 deg | 57.1 | 60.4 | 54.8 | 53.0 | schematic |
-| vref_pm | at least 45 deg | 54.6 | 46.4 | 65.1 | 64.5 | schematic |
-| quantizer_delay | at most 2 ns | 1.07 | 2.20 (missed) | 1.91 | 0.80 | extracted |
-| psrr, worst of 20 | at least 46 dB | 53.3 | 44.2 (missed) | 41.0 (missed) | 38.0 (missed) | extracted integrator1 |
+| convert_corners (density at 0.3 FS) | 0.63 to 0.67 | 0.644 | 0.650 | 0.656 | 0.644 | extracted integrator1 and quantizer |
+| supply_current | at most 4.6 mA | 1.57 | | | | same |
+| opamp1_gain | at least 45 dB | 52.4 | 52.9 | 48.2 | 51.6 | extracted |
+| opamp1_gbw | at least 100 MHz | 141.9 | 110.3 | 167.2 | 186.6 | extracted |
+| opamp1_pm | at least 55 deg | 60.9 | 62.7 | 60.0 | 60.9 | extracted |
+| opamp2_pm | at least 45 deg | OPAMP2_TT | 60.4 | OPAMP2_SH | 53.0 | schematic |
+| cmfb_pm, worse op-amp | at least 45 deg | CMFB_TT | 55.6 | 53.2 | 53.5 | extracted integrator1 |
+| vref_pm | at least 45 deg | 54.5 | 45.9 | 65.2 | 64.6 | schematic |
+| quantizer_delay | at most 2 ns | 0.81 | 1.87 | 1.46 | 0.59 | extracted |
+| psrr, worst of 20 | at least 46 dB | 57.4 | 50.5 | 46.3 | 51.2 | extracted integrator1 |
 | bias_startup, worst of three ramps | at most 2 us | 0 | 0.13 | 0.14 | 0.30 | schematic |
-| time_constant (integrator1 alone) | 0.96 to 1.04 | met | met | | met | extracted |
-| quantizer_clock_to_d (quantizer alone) | at most 5 ns | 3.98 | 6.42 (missed) | | 2.75 | extracted |
+| noise (stretch) | at most 100 uVrms | 116.2 | 116.6 | 118.4 | 118.7 | extracted integrator1 |
+| time_constant (integrator1 alone) | 0.96 to 1.04 | TC_TT | TC_SC | | TC_FH | extracted |
+| quantizer_clock_to_d (quantizer alone) | at most 5 ns | CTD_TT | CTD_SC | | CTD_FH | extracted |
 
-cmfb_pm gives no figure at slow_cold, and the noise estimate gives none on
-the extracted integrator1 (see signoff/pending). The whole CI run took 1575 s
-on 8 cores, of which the ormct2 configuration's rows took 1476 s.
+CI_TIMES
 
 ## Use
 
