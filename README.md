@@ -51,17 +51,25 @@ stand in signoff/pending with their reasons, and CI prints that list.
 | opamp1_gain | at least 45 dB | 52.4 | 52.9 | 48.2 | 51.6 | extracted |
 | opamp1_gbw | at least 100 MHz | 141.9 | 110.3 | 167.2 | 186.6 | extracted |
 | opamp1_pm | at least 55 deg | 60.9 | 62.7 | 60.0 | 60.9 | extracted |
-| opamp2_pm | at least 45 deg | OPAMP2_TT | 60.4 | OPAMP2_SH | 53.0 | schematic |
-| cmfb_pm, worse op-amp | at least 45 deg | CMFB_TT | 55.6 | 53.2 | 53.5 | extracted integrator1 |
+| opamp2_pm | at least 45 deg | 57.1 | 60.4 | 54.8 | 53.0 | schematic |
+| cmfb_pm, worse op-amp | at least 45 deg | 54.2 | 55.6 | 53.2 | 53.5 | extracted integrator1 |
 | vref_pm | at least 45 deg | 54.5 | 45.9 | 65.2 | 64.6 | schematic |
 | quantizer_delay | at most 2 ns | 0.81 | 1.87 | 1.46 | 0.59 | extracted |
 | psrr, worst of 20 | at least 46 dB | 57.4 | 50.5 | 46.3 | 51.2 | extracted integrator1 |
 | bias_startup, worst of three ramps | at most 2 us | 0 | 0.13 | 0.14 | 0.30 | schematic |
 | noise (stretch) | at most 100 uVrms | 116.2 | 116.6 | 118.4 | 118.7 | extracted integrator1 |
-| time_constant (integrator1 alone) | 0.96 to 1.04 | TC_TT | TC_SC | | TC_FH | extracted |
-| quantizer_clock_to_d (quantizer alone) | at most 5 ns | CTD_TT | CTD_SC | | CTD_FH | extracted |
+| time_constant (integrator1 alone) | 0.96 to 1.04 | 1.018 | 1.013 | | 1.011 | extracted |
+| quantizer_clock_to_d (quantizer alone) | at most 5 ns | 2.91 | 4.65 | | 2.04 | extracted |
 
-CI_TIMES
+The whole CI run (.ci/run on a clean clone of eccb8a1) took 1327 s on 8
+cores, of which the ormct2 rows took 1201 s, its planted faults 40 s and the
+quantizer's own row 49 s. The single-core time of each bench, from its run
+folders in that run, summed over its runs (longest run in brackets): modulator
+4553 s over four corners (1198 s), psrr 1363 s over 80 runs (25 s), quantizer
+459 s (134 s), opamp1 164 s (45 s), cmfb 78 s (21 s), noise 69 s (19 s),
+startup 64 s over 12 runs (14 s), opamp2 45 s (14 s) and vref 26 s (11 s).
+The thinnest margins are psrr at slow_hot (46.3 dB, sample 11) and vref_pm at
+slow_cold (45.9 deg). The noise estimate is a stretch row, still missed.
 
 ## Use
 
@@ -104,9 +112,7 @@ common mode (vg_cm).
 | noise | .noise deck, post benches/noise_contributors.py | vn_uvrms, largest contributors | noise (stretch) |
 | dac_edge | .tran deck | rise_ns, fall_ns, edge_skew_ps | none (recorded) |
 
-The whole CI run prints its time at its end. The modulator bench takes about
-7 minutes a corner on one core, and each block bench one to two minutes a
-corner. doc/modulator_tt.png is the bitstream and integrator outputs of a tt
+The whole CI run prints its time at its end. doc/modulator_tt.png is the bitstream and integrator outputs of a tt
 run.
 
 Other records, outside CI: `make mismatch` (doc/mismatch.rst, 100 fixed seeds
