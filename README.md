@@ -38,8 +38,9 @@ preamplifier (11 mV at the quantizer input). Its behavioural loop reads
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone of this
-revision (`signoff run` on each configuration in signoff/), with integrator1
+The figures below come from one run of .ci/run on a clean clone of eccb8a1,
+whose circuits, benches and configurations this revision keeps (`signoff run`
+on each configuration in signoff/), with integrator1
 and the quantizer simulated from their extracted layouts and the other blocks
 from their schematics. Limits are the specification's. The rows still open
 stand in signoff/pending with their reasons, and CI prints that list.
