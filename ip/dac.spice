@@ -72,10 +72,10 @@ xc7 outp gnp ns vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=
 xc8 outn gnn ns vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                 ; matched to xc7
 
 * p switch drivers, between vdd and vcp
-xd1 gpn d vcp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                                   ; fast fall, p pair crosses low
-xd2 gpn d vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; weak pull-up
-xd3 gpp db vcp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                                  ; fast fall, p pair crosses low
-xd4 gpp db vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                 ; weak pull-up
+xd1 gpn d vcp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                                   ; fast fall, p pair crosses low, 4 um for the 40 um switch gate (2 um drove 20 um)
+xd2 gpn d vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; weak pull-up, scaled with the switch so make-before-break keeps its timing
+xd3 gpp db vcp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                                  ; fast fall, p pair crosses low, 4 um for the 40 um switch gate (2 um drove 20 um)
+xd4 gpp db vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                 ; weak pull-up, scaled with the switch so make-before-break keeps its timing
 
 * n switch drivers, between vss and vcn
 xd5 gnp db vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                 ; weak pull-down
