@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # benches run python3 from PATH, so the venv goes first
 WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: test modulator loop layout signoff mismatch crossings clean
+.PHONY: test modulator loop layout signoff mismatch crossings sndr-sweep clean
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -46,8 +46,9 @@ MISMATCH_RUN := $(SIGNOFF) sim benches/mismatch.toml offset dac_gain dac_edge --
 
 mismatch: $(VENV)/ready
 	$(WITH_VENV) $(MISMATCH_RUN)
-	$(PYTHON) benches/mismatch_summary.py build/mismatch/spec/values.csv 100 "$(MISMATCH_RUN)" "$$(git describe --always --dirty)" > build/mismatch.rst
+	$(PYTHON) benches/mismatch_summary.py build/mismatch/spec/values.csv 100 "$(MISMATCH_RUN)" "$$(git describe --always --dirty)" build/mismatch.toml > build/mismatch.rst
 	cp build/mismatch.rst doc/mismatch.rst
+	cp build/mismatch.toml model/mismatch.toml
 
 # each block's shortest bench once at the crossings outside the four corners
 CROSSINGS := cold_fast_passives,hot_fast_low_supply,hot_fast_low_supply_slow_passives
@@ -60,6 +61,18 @@ crossings: $(VENV)/ready layout
 	@test -s build/crossings/spec/values.csv || { echo "the crossings run wrote no figures" >&2; exit 1; }
 	$(PYTHON) benches/crossings_summary.py build/crossings/spec benches/crossings.toml signoff/pending "$(CROSSINGS_RUN)" "$$(git describe --always --dirty)" > build/crossings.rst
 	cp build/crossings.rst doc/crossings.rst
+
+# sndr of the model against input level at tt, with the spectrum at -6 dBFS
+SWEEP_RUN := $(SIGNOFF) sim $(CONFIG) sndr_sweep --corner tt -j 2 --out build/sndr_sweep
+SWEEP_FOLDER := build/sndr_sweep/spec/sndr_sweep/tt
+
+sndr-sweep: $(VENV)/ready layout
+	rm -rf build/sndr_sweep
+	$(WITH_VENV) $(SWEEP_RUN)
+	@test -s $(SWEEP_FOLDER)/sndr_sweep.csv || { echo "the sweep wrote no record" >&2; exit 1; }
+	$(PYTHON) benches/sndr_sweep.py --page $(SWEEP_FOLDER)/sndr_sweep.csv "$(SWEEP_RUN)" "$$(git describe --always --dirty)" > build/sndr_sweep.rst
+	cp build/sndr_sweep.rst doc/sndr_sweep.rst
+	cp $(SWEEP_FOLDER)/sndr_sweep.png $(SWEEP_FOLDER)/spectrum.png doc/
 
 signoff: $(VENV)/ready layout
 	$(WITH_VENV) $(SIGNOFF) run $(CONFIG)

@@ -1,4 +1,5 @@
-"""Runs the modulator deck at one corner and prints its density and supply current."""
+"""Runs the modulator deck at one corner and prints its density and supply current, then the model's density
+from the same start and its difference from the transistors."""
 
 import os
 import re
@@ -9,9 +10,12 @@ from pathlib import Path
 import numpy as np
 
 import measure
+import model_run
 
 CLOCK_PERIOD = 25e-9
 CYCLES = 200
+# the deck's input, 0.3 FS
+FULL_SCALE_SHARE = 0.3
 WINDOW = 160
 # int1 gains Ts/(Rin C1) volts a period at full scale, restored by the trim at every corner
 INT1_GAIN = 0.2
@@ -69,22 +73,42 @@ def plot(traces, path):
     plt.close(figure)
 
 
+def model_density(folder, blocks):
+    """Ones density of the model over the same window, from the same start, without noise or mismatch."""
+    values = model_run.parameters(blocks)
+    result = model_run.run(folder, values, model_run.Stimulus(cycles=CYCLES, dc=FULL_SCALE_SHARE, noise=False, trace_cycles=CYCLES + 1), "agreement")
+    return measure.density(result.bits, WINDOW)
+
+
 def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
     deck = compose(root, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    # ngspice's own output goes through, so that its errors are seen in this command's log
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "modulator_run.log").write_text(done.stdout)
-    problems = [line for line in done.stdout.split("\n")
+
+    # The transistor run and the block characterisation run side by side, one ngspice thread each.
+    with open(folder / "modulator_run.log", "w") as log:
+        transistors = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            from characterise import characterise
+            blocks = characterise(folder / "blocks", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        except BaseException:
+            transistors.kill()
+            raise
+        returncode = transistors.wait()
+    output = (folder / "modulator_run.log").read_text()
+    problems = [line for line in output.split("\n")
                 if re.search(r"(?i)\berror\b|timestep too small|aborted|singular", line)]
-    if done.returncode != 0 or problems:
-        print("\n".join(problems[:10]) or done.stdout[-2000:])
-        sys.exit(f"ngspice failed on {deck} (exit {done.returncode}); see modulator_run.log")
+    if returncode != 0 or problems:
+        print("\n".join(problems[:10]) or output[-2000:])
+        sys.exit(f"ngspice failed on {deck} (exit {returncode}); see modulator_run.log")
     values, traces = figures(folder / "modulator.txt", float(os.environ.get("SIGNOFF_VDD", "1.2")))
     plot(traces, folder / "modulator.png")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+
+    model = model_density(folder, blocks)
+    print(f"model_density = {model:.6g}")
+    print(f"density_error = {abs(model - values['density']):.6g}")
 
 
 if __name__ == "__main__":
