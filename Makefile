@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # benches run python3 from PATH, so the venv goes first
 WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: test modulator loop layout signoff mismatch crossings clean
+.PHONY: test modulator loop layout signoff mismatch crossings logic flow clean
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -60,6 +60,13 @@ crossings: $(VENV)/ready layout
 	@test -s build/crossings/spec/values.csv || { echo "the crossings run wrote no figures" >&2; exit 1; }
 	$(PYTHON) benches/crossings_summary.py build/crossings/spec benches/crossings.toml signoff/pending "$(CROSSINGS_RUN)" "$$(git describe --always --dirty)" > build/crossings.rst
 	cp build/crossings.rst doc/crossings.rst
+
+# test-mode logic bench and its OpenROAD flow
+logic: $(VENV)/ready
+	$(WITH_VENV) $(SIGNOFF) sim $(CONFIG) logic --out build/s_logic -j 2
+
+flow: $(VENV)/ready
+	$(WITH_VENV) $(SIGNOFF) sim $(CONFIG) flow --out build/s_flow -j 2
 
 signoff: $(VENV)/ready layout
 	$(WITH_VENV) $(SIGNOFF) run $(CONFIG)

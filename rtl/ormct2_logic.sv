@@ -12,8 +12,8 @@ module ormct2_logic (
   localparam int unsigned BitsLeftWidth = 4;
 
   // bitstream retiming
-  // This flop has no reset on purpose: bitstream must follow d in normal operation,
-  // whatever the state of test_mode.
+  // The flop has no reset, so that bitstream follows d in normal operation whatever
+  // the state of test_mode.
   logic bitstream_q;
 
   always_ff @(negedge clk) begin
