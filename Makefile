@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # benches run python3 from PATH, so the venv goes first
 WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: test modulator loop layout signoff mismatch crossings sndr-sweep clean
+.PHONY: test modulator loop layout signoff mismatch crossings sndr-sweep logic flow clean
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -73,6 +73,13 @@ sndr-sweep: $(VENV)/ready layout
 	$(PYTHON) benches/sndr_sweep.py --page $(SWEEP_FOLDER)/sndr_sweep.csv "$(SWEEP_RUN)" "$$(git describe --always --dirty)" > build/sndr_sweep.rst
 	cp build/sndr_sweep.rst doc/sndr_sweep.rst
 	cp $(SWEEP_FOLDER)/sndr_sweep.png $(SWEEP_FOLDER)/spectrum.png doc/
+
+# test-mode logic bench and its OpenROAD flow
+logic: $(VENV)/ready
+	$(WITH_VENV) $(SIGNOFF) sim $(CONFIG) logic --out build/s_logic -j 2
+
+flow: $(VENV)/ready
+	$(WITH_VENV) $(SIGNOFF) sim $(CONFIG) flow --out build/s_flow -j 2
 
 signoff: $(VENV)/ready layout
 	$(WITH_VENV) $(SIGNOFF) run $(CONFIG)
