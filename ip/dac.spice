@@ -10,7 +10,7 @@ xb3 vcn vcp vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 xb9 pv pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; 10 uA into the vcn stack, held against vdd by the loop
 xb10 vcn vcp pv vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; copy of the p switch
 xb8 vcn vcn nb vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                   ; four n switches wide, so vcn leaves 0.17 v on xb10 at slow_hot and the n unit keeps 0.37 v
-xb4 nb nb vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; n unit as diode, so the n units see their own vgs as vds
+xb4 nb nb vss vss sg13_lv_nmos w=40u l=32u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                     ; n unit as diode, so the n units see their own vgs as vds
 xb6 vtn vcp vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                  ; about 0.5 uA, starts the tail
 xb12 pt pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                ; 10 uA into the tail diode, held against vdd by the loop
 xb13 vtn vcp pt vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; copy of the p switch
@@ -56,10 +56,10 @@ xt3 ng vcp pq vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=4
 xt4 ng vcp pq vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                   ; copy of the p switch
 xo1 ng vdd pq vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; off switch copy on the n master, so the n cell carries the p cell's off-switch coupling
 xo2 ng vdd pq vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; second copy, two balance the two held states with the 40 um switches (one left 47 dB in the low state at slow_cold)
-xn1 ng ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; n unit as diode, vds equal to the cell's through vcn
-xn2 ng ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; n unit
-xn3 ng ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; n unit
-xn4 ng ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; n unit
+xn1 ng ng vss vss sg13_lv_nmos w=40u l=32u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                     ; n unit as diode, 40/32 um: sixteen times the area of a 10/8 um unit at the same vgs, for the matching of In
+xn2 ng ng vss vss sg13_lv_nmos w=40u l=32u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                     ; n unit
+xn3 ng ng vss vss sg13_lv_nmos w=40u l=32u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                     ; n unit
+xn4 ng ng vss vss sg13_lv_nmos w=40u l=32u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                     ; n unit
 
 * p cell
 xc1 ps pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; 10 uA, a quarter of the replica
@@ -67,9 +67,9 @@ xc3 outp gpp ps vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd
 xc4 outn gpn ps vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; matched to xc3
 
 * n cell
-xc5 ns ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; 10 uA, a quarter of the n master
-xc7 outp gnp ns vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                 ; saturated when on, cascodes xc5
-xc8 outn gnn ns vss sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                 ; matched to xc7
+xc5 ns ng vss vss sg13_lv_nmos w=40u l=32u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                     ; 10 uA, a quarter of the n master, one n unit
+xc7 outp gnp ns vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                  ; saturated when on, cascodes xc5, as wide as xb8 so that xc5 sees the master's vds (10 um left it 44 mV short, In 0.9% low)
+xc8 outn gnn ns vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; matched to xc7
 
 * p switch drivers, between vdd and vcp
 xd1 gpn d vcp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                                   ; fast fall, p pair crosses low, 4 um for the 40 um switch gate (2 um drove 20 um)
@@ -98,7 +98,7 @@ xk2 ik0 vcp pk vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=
 * off, a stable state that the slow cold corner reaches from power-up. xst3 and xst4 pull
 * both down until the n master conducts.
 xst1 st vss vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                   ; about 1 uA pull-up
-xst2 st ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                     ; n unit copy sinks 10 uA once running, holds st low
+xst2 st ng vss vss sg13_lv_nmos w=10u l=8u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u                                      ; 10/8 um, not a full n unit: the 40/32 um unit's gate-drain capacitance coupled st's ripple into ng (psrr 33 dB at slow_hot)
 xst3 pg st vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                    ; long: at 1/1 um its off leakage at 125 C grew with vdd and moved rref 0.43 mV/V
 xst4 vcp st vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                   ; the same on vcp
 
