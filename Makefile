@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # benches run python3 from PATH, so the venv goes first
 WITH_VENV := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: test modulator loop layout signoff mismatch crossings clean
+.PHONY: test modulator loop layout signoff mismatch crossings opamp1-plot datasheet clean
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -60,6 +60,22 @@ crossings: $(VENV)/ready layout
 	@test -s build/crossings/spec/values.csv || { echo "the crossings run wrote no figures" >&2; exit 1; }
 	$(PYTHON) benches/crossings_summary.py build/crossings/spec benches/crossings.toml signoff/pending "$(CROSSINGS_RUN)" "$$(git describe --always --dirty)" > build/crossings.rst
 	cp build/crossings.rst doc/crossings.rst
+
+# op-amp 1's loop gain and phase at tt, for the datasheet
+OPAMP1_PLOT_RUN := $(SIGNOFF) sim $(CONFIG) opamp1 --corner tt -j 2 --out build/opamp1_plot
+
+opamp1-plot: $(VENV)/ready layout
+	rm -rf build/opamp1_plot
+	$(WITH_VENV) $(OPAMP1_PLOT_RUN)
+	$(PYTHON) benches/opamp1_plot.py build/opamp1_plot/spec/opamp1/tt/opamp1_loop.txt build/opamp1_loop.png \
+		--title "op-amp 1 loop at tt, integrator1 extracted"
+	cp build/opamp1_loop.png doc/opamp1_loop.png
+
+# the page is written only once every row has been read, for example
+# make datasheet SIGNOFF_RUN=build/signoff RUN_NAME="CI run of .ci/run on a clean clone of abc1234"
+datasheet: $(VENV)/ready
+	@test -n "$(SIGNOFF_RUN)" && test -n "$(RUN_NAME)" || { echo 'usage: make datasheet SIGNOFF_RUN=<folder> RUN_NAME="<name>"' >&2; exit 1; }
+	$(PYTHON) benches/datasheet.py --run "$(SIGNOFF_RUN)" --name "$(RUN_NAME)" --out doc/datasheet.rst
 
 signoff: $(VENV)/ready layout
 	$(WITH_VENV) $(SIGNOFF) run $(CONFIG)

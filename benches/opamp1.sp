@@ -113,6 +113,12 @@ ac dec 40 1k 3g
 let loop = ac1.gain*(-(v(vgp) - v(vgn))/(v(outp) - v(outn)))
 let loop_mag = mag(loop)
 let loop_phase = 180/pi*cph(loop)
+
+* loop magnitude and phase for the datasheet plot (benches/opamp1_plot.py)
+set wr_singlescale
+set wr_vecnames
+wrdata opamp1_loop.txt loop_mag loop_phase
+
 let phase_start = loop_phase[0]
 echo phase_start = $&phase_start
 meas ac crossover when loop_mag=1 fall=1
