@@ -11,8 +11,8 @@ bench of signoff/ormct2.toml.
 Use
 ---
 
-The model bench and the modulator bench call
-``characterise(folder, header, netlist)`` with their run folder, the corner's
+A command bench that needs the parameters imports the module and calls
+``characterise(folder, header, netlist)`` with its run folder, the corner's
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The corner's vdd, vcm and vref are read
 from the header's .param lines. On its own the module runs as the command
 bench ``characterise`` of signoff/ormct2.toml, which no row reads:
@@ -144,11 +144,17 @@ small-signal gain is that of the op-amp loaded by 20 kOhm, a little below
 opamp1_gain_db. The half-gain points are taken from the incremental gain
 between sweep points, 20 mV of output apart.
 
-Note that int2_zero_ratio is well above 1 (1.2 at tt, code 7). The channel
-capacitance of the switched-on trim switches hangs on the Rz side of C2, and the
-current through Rz charges it as well as C2, so the zero lies at about
-Rz (C2 + Cp). With an ideal op-amp and ideal resistors the same circuit gives
-the same ratio. The share grows with the trim code.
+Note that int2_zero_ratio is well above 1 (1.07 at slow_cold with code 2, 1.20
+at tt with code 7, 1.34 at fast_hot with code 13). The channel capacitance of
+the switched-on trim switches hangs on the Rz side of C2, and the current
+through Rz charges it as well as C2, so the zero lies at about Rz (C2 + Cp).
+With an ideal op-amp and ideal resistors the circuit gives nearly the same
+ratio, and the share grows with the trim code.
+
+At tt the extracted integrator1 has Rin C1 ratios of 0.9859 at code 6 and
+1.0183 at code 7, so the search finds code 6 where trim.inc sets 7, and the
+command raises. The drawn layout adds about 1.4 % to C1 (1.0045 at code 7 on
+the schematic), which trim.inc does not model. The other corners agree.
 
 Dac
 ---
@@ -180,6 +186,7 @@ bracket, and the command raises.
 Run time
 --------
 
-The characterisation takes about two minutes of one core at a corner. At
-slow_cold the steps took 8.8 s (trim), 6.3 s (integrators), 16.2 s (dac),
-64.5 s (quantizer) and 12.1 s (noise).
+The characterisation takes about two minutes of one core at a corner, most of
+it in the quantizer's transient runs. At slow_cold the steps took 9.5 s (trim),
+5.8 s (integrators), 15.4 s (dac), 69.2 s (quantizer) and 13.1 s (noise),
+113 s in all. slow_hot took 96 s and fast_hot 110 s.
