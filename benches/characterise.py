@@ -492,9 +492,8 @@ def quantizer_readings(values):
     gain = ((p100 - p50) + (p150 - p75)) / (2 * (b - a))
     if not gain > 0:
         raise MeasureError(f"the preamp gain is {gain:g}, not positive")
+    # k0 is positive when it moves the input against d; a circuit that gets it wrong keeps its sign
     k0 = ((p75 - p50) + (p150 - p100)) / (4 * gain)
-    if not k0 > 0:
-        raise MeasureError(f"k0 is {k0 * 1e3:+.3f} mV, so it pushes the quantizer input along d instead of against it")
     balance = (a - (p50 + p75) / (2 * gain) + b - (p100 + p150) / (2 * gain)) / 2
     return gain, k0, balance
 

@@ -236,9 +236,9 @@ def test_quantizer_readings_of_a_linear_preamp(offset):
     assert balance == pytest.approx(offset)
 
 
-def test_quantizer_readings_refuse_k0_along_d():
-    with pytest.raises(MeasureError, match="along d"):
-        characterise.quantizer_readings(readings(k0=-11e-3))
+def test_quantizer_readings_keep_the_sign_of_k0_along_d():
+    _, k0, _ = characterise.quantizer_readings(readings(k0=-11e-3))
+    assert k0 == pytest.approx(-11e-3)
 
 
 def test_quantizer_run_checks_the_net_input_and_the_states():
