@@ -413,10 +413,15 @@ def dac_figures(folder, header, netlist, vdd):
 QUANTIZER_CONTROL = """
 .control
 set num_threads=1
-* a first run to 101 ns measures k0 and the gain, from which the second places the steps
+* a first run to 101 ns measures k0 and the gain, a second places its steps from them and
+* measures k0 at the steps' own size, and the third places its steps from the second
 set place_a = 0.010
 set place_b = -0.010
-foreach length 101n 157n
+foreach pass 1 2 3
+  set length = 157n
+  if $pass = 1
+    set length = 101n
+  end
   alterparam step_a = $place_a
   alterparam step_b = $place_b
   reset
@@ -427,8 +432,12 @@ foreach length 101n 157n
   meas tran p100 find preamp at=99.8n
   let gain = (p100 - p50)/($place_b - $place_a)
   let k0_in = (p75 - p50)/(2*gain)
-  if $length = 157n
+  if $pass > 1
     meas tran p150 find preamp at=149.8n
+    let gain = ((p100 - p50) + (p150 - p75))/(2*($place_b - $place_a))
+    let k0_in = ((p75 - p50) + (p150 - p100))/(4*gain)
+  end
+  if $pass = 3
     meas tran d50 find v(d) at=49.8n
     meas tran d75 find v(d) at=74.8n
     meas tran d100 find v(d) at=99.8n

@@ -70,13 +70,18 @@ set gain_list = ( )
 set net_list = ( )
 set state_list = ( )
 
-* k0 moves by about 2% with the ripple phase, so each phase first runs to 101 ns to measure
-* k0 and the gain, and the full run then places the steps from them
+* k0 moves by about 2% with the ripple phase and a little with the step, so each phase first
+* runs to 101 ns to measure k0 and the gain, then once in full with steps placed from them to
+* measure k0 again, and the third, measured run places its steps from the second
 set place_a = 0.010
 set place_b = -0.010
 foreach angle 0 90 180 270
   alterparam phase = $angle
-  foreach length 101n 157n
+  foreach pass 1 2 3
+    set length = 157n
+    if $pass = 1
+      set length = 101n
+    end
     alterparam step_a = $place_a
     alterparam step_b = $place_b
     reset
@@ -92,10 +97,13 @@ foreach angle 0 90 180 270
     let gain = (preamp_100 - preamp_50)/(step_b - step_a)
     let k0_in = (preamp_75 - preamp_50)/(2*gain)
 
-    if $length = 157n
+    if $pass > 1
       meas tran preamp_150 find preamp at=149.8n
       let gain = ((preamp_100 - preamp_50) + (preamp_150 - preamp_75))/(2*(step_b - step_a))
       let k0_in = ((preamp_75 - preamp_50) + (preamp_150 - preamp_100))/(4*gain)
+    end
+
+    if $pass = 3
       meas tran d_50 find v(d) at=49.8n
       meas tran d_75 find v(d) at=74.8n
       meas tran d_100 find v(d) at=99.8n

@@ -15,7 +15,7 @@ lsupply supply_l vdd {lsupply}
 ibias vdd ibias dc 10u
 rbias vdd ibias 2meg
 cbias ibias 0 100f
-ik0 vdd ik0 dc 10u
+ik0 vdd ik0 dc 25u
 rk0 vdd ik0 2meg
 ck0 ik0 0 100f
 
@@ -47,7 +47,11 @@ set place_a = 0.010
 set place_b = -0.010
 foreach angle 0 90 180 270
   alterparam phase = $angle
-  foreach length 101n 157n
+  foreach pass 1 2 3
+    set length = 157n
+    if $pass = 1
+      set length = 101n
+    end
     alterparam step_a = $place_a
     alterparam step_b = $place_b
     reset
@@ -63,10 +67,14 @@ foreach angle 0 90 180 270
     let gain = (preamp_100 - preamp_50)/(step_b - step_a)
     let k0_in = (preamp_75 - preamp_50)/(2*gain)
 
-    if $length = 157n
+    if $pass > 1
       meas tran preamp_150 find preamp at=149.8n
       let gain = ((preamp_100 - preamp_50) + (preamp_150 - preamp_75))/(2*(step_b - step_a))
       let k0_in = ((preamp_75 - preamp_50) + (preamp_150 - preamp_100))/(4*gain)
+    end
+
+    * the third run places its steps from the second, which measured k0 at the steps' own size
+    if $pass = 3
       meas tran clock_high max v(clock_source)
       let vhalf = clock_high/2
       meas tran clock_a when v(clk)=$&vhalf rise=1 td=45n

@@ -1,7 +1,8 @@
 * rc trim code of the corner, from the kit's passive corner and the temperature
 
 * rppd sheet and mim area capacitance against their typical values, times the rppd temperature drift
-.param rc_process = {rsh_rppd/260*cap_carea/1.5e-15}
+* The drawn integrator1 adds about 1.4% to C1 in wiring, which its extraction shows at every corner.
+.param rc_process = {1.014*rsh_rppd/260*cap_carea/1.5e-15}
 .func rc_ratio(t) {rc_process*(1 + 170e-6*(t - 27) + 0.4e-6*(t - 27)*(t - 27))}
 
 * C = Cnom (0.77 + code/30), so the code that brings RC back nearest to nominal

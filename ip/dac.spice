@@ -90,8 +90,8 @@ xrm vcmo vss vss rppd w=1u l=233.3u b=0                                         
 xcm vcmo vss cap_cmim w=30u l=30u                                                                                        ; 1.35 pf, keeps ripple off vcmo
 
 * k0 current for the quantizer
-xk1 pk pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; 10 uA, p unit
-xk2 ik0 vcp pk vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                  ; copy of the p switch
+xk1 pk pg vdd vdd sg13_lv_pmos w=400u l=8u ng=40 as=79.0p ad=76.0p ps=435.8u pd=415.2u                                   ; 25 uA, two and a half p units, so k0 also covers the op-amps' lag (see the model)
+xk2 ik0 vcp pk vdd sg13_lv_pmos w=100u l=0.5u ng=10 as=22.0p ad=19.0p ps=124.4u pd=103.8u                                ; two and a half copies of the p switch
 
 * start-up
 * With no reference current pg and vcp both sit near vdd, so every p unit and switch is
