@@ -14,13 +14,13 @@ xrp2 vdd pop vss rppd w=0.5u l=15u b=0                                          
 
 * k0 cell
 * the retimed d draws ik0/5 from pop and db from pon, which the latch takes as the
-* input moved against d by k0 = (ik0/5) (rdeg/2 + 1/gm), 0.22 of the 50 mV loop unit
-xmk0a ik0 ik0 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; 10 uA diode in five units, long for a low output conductance
+* input moved against d by k0 = (ik0/5) (rdeg/2 + 1/gm), about 27 mV with ik0 at 25 uA
+xmk0a ik0 ik0 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; 25 uA diode in five units, long for a low output conductance
 xmk0b ik0 ik0 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmk0c ik0 ik0 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmk0d ik0 ik0 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmk0e ik0 ik0 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmk0s k0s ik0 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; one unit, 2 uA; its vds exceeds the diode's by 0.3 V
+xmk0s k0s ik0 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; one unit, 5 uA; its vds exceeds the diode's by 0.3 V
 xmk0p pop d k0s vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u          ; small, little d kick on the loads
 xmk0n pon db k0s vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; matched to xmk0p
 
