@@ -29,13 +29,16 @@ build/gds/%.gds: layout/%.py $(wildcard layout/draw.py) ip/%.spice
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@
 
-# signoff sim also judges the rows that this bench serves, and exits 1 while one of
-# them has no figure yet, so the run is judged here by the figures it printed
+# signoff sim also judges the rows that this bench serves, so the run is judged here by the
+# figures it printed; the progress of the transient is printed every 30 s meanwhile
 MODULATOR_RUN := build/signoff/ormct2.sim.modulator/spec/modulator/tt
 
 modulator: $(VENV)/ready layout
 	@echo "modulator at tt: 200 clock cycles of transistors, several minutes on one core"
-	$(WITH_VENV) $(SIGNOFF) sim $(CONFIG) modulator --corner tt 2>&1 | tee build/modulator_tt.log
+	@mkdir -p build
+	@$(WITH_VENV) $(SIGNOFF) sim $(CONFIG) modulator --corner tt > build/modulator_tt.log 2>&1 & sim=$$!; \
+	  $(PYTHON) benches/progress.py $$sim $(MODULATOR_RUN)/modulator_run.log 5.02e-6 30; \
+	  wait $$sim; cat build/modulator_tt.log
 	@grep -Eq '^modulator tt: .*density=' build/modulator_tt.log || { echo "the modulator run printed no density" >&2; exit 1; }
 	@test -s $(MODULATOR_RUN)/modulator.png || { echo "the modulator run wrote no plot" >&2; exit 1; }
 	cp $(MODULATOR_RUN)/modulator.png build/modulator_tt.png

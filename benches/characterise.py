@@ -34,8 +34,8 @@ GBW_FREQUENCY = 10e6
 # quantizer steps must leave 1 mV at the latch to this tolerance
 NET_MV = 1.0
 NET_TOLERANCE_MV = 0.05
-OFFSET_BRACKET = 0.5e-3
-OFFSET_STEPS = 3
+OFFSET_BRACKET = 2e-3
+OFFSET_STEPS = 5
 
 PROBLEM = re.compile(r"(?i)\berror\b|timestep too small|aborted|singular|\bfailed\b|transient op|no valid operating point")
 # gmin stepping that fails before source stepping succeeds is ngspice's normal way to an operating point
@@ -215,7 +215,7 @@ LOOP_LINES = [
 LOOP_CONTROL = """
 .control
 set num_threads=1
-option gminsteps=0 noopiter
+* gmin stepping stays on: without it source stepping failed at slow_cold with the 40/32 um n units
 op
 let vg1_cm = (v(vgp) + v(vgn))/2
 let vg2_cm = (v(xload.vgp) + v(xload.vgn))/2
@@ -607,6 +607,7 @@ def noise_run(folder, header, netlist):
 def characterise(folder, header, netlist, log=None):
     """Simulates the blocks at the header's corner and returns the model parameters (see doc/characterise.rst)."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     params = header_params(header)
     vdd, vcm = params["vdd"], params["vcm"]
     values = {}

@@ -87,7 +87,9 @@ def main():
 
     # The transistor run and the block characterisation run side by side, one ngspice thread each.
     with open(folder / "modulator_run.log", "w") as log:
-        transistors = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        # unbuffered, so that the log shows ngspice's progress while it runs (make modulator prints it)
+        transistors = subprocess.Popen(["stdbuf", "-o0", "-e0", "ngspice", "-b", str(deck)], cwd=folder,
+                                       stdout=log, stderr=subprocess.STDOUT)
         try:
             from characterise import characterise
             blocks = characterise(folder / "blocks", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])

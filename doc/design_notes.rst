@@ -403,3 +403,48 @@ out of reach after three.
      - The 10 uV node tolerance of the opamp1 bench in opamp2, and gmin
        stepping skipped in cmfb. opamp2_pm 60.4 deg and cmfb_pm 55.6 and
        70.8 deg at slow_cold, all four corners converge.
+   * - dac
+     - Idac Rin/vref -0.44 % at tt with a sigma of 0.28 % over 100 seeds,
+       so the model's test span at the 3-sigma gain would read about 2073
+       counts (testmode_span, attempt 1).
+     - xc5 saw 44 mV less vds than its diode master behind its 10 um switch
+       (In 0.9 % low), and the 10/8 um n units gave about 0.4 % of current
+       sigma each.
+     - n units at 40/32 um and n switches 40 um wide. The mean is now +0.08
+       and +0.10 % and the sigma 0.17 % (make mismatch at 7d2b7fa). The
+       reference op-amp's offset (0.59 mV sigma, 0.12 % of Idac) now leads,
+       then the resistor array (0.10 %).
+   * - dac
+     - psrr 32.6 to 33.1 dB at slow_hot with the 40/32 um n units.
+     - The start-up sink xst2, drawn as a full n unit, coupled the start-up
+       node's ripple into ng through its gate-drain capacitance.
+     - xst2 stays 10/8 um. 48.8 to 54.5 dB at slow_hot over 20 samples.
+   * - loop
+     - The model's sndr read 56.5 dB at slow_cold and 59.8 to 59.9 dB at tt
+       and slow_hot with k0 at 11 mV.
+     - Op-amp 2's closed-loop lag, (1 + Rz/R2) over its unity-gain
+       frequency (2.8 ns at tt and 3.8 ns at slow_cold), and op-amp 1's
+       (1.1 ns) add to the 3 to 5.3 ns of delay that k0 was fitted for.
+       Twice op-amp 2's bandwidth alone gave 58.5 dB at slow_cold.
+     - ik0 at 25 uA (two and a half p units), so k0 is about 27 mV. In the
+       model, 63.7 to 65.3 dB without noise at the four corners.
+   * - trim
+     - The characterisation's own trim search chose code 6 at tt on the
+       extracted integrator1, against code 7 from benches/trim.inc.
+     - The drawn C1 carries about 1.4 % of wiring, which the include left
+       out (Rin C1 0.986 at code 6 and 1.018 at code 7).
+     - The include multiplies the RC product by 1.014. tt now runs at code
+       6, the other corners keep 2, 13 and 13.
+   * - quantizer benches
+     - With k0 at 27 mV the latch saw -1.064 mV at slow_cold.
+     - The step placement used k0 from a short first run with smaller
+       steps, which reads k0 0.25 % apart from the full run.
+     - A second full run measures k0 at the steps' own size and the third
+       places its steps from it.
+   * - integrator2
+     - Rz C2 reads 7 to 34 % above 41 ns (1.07 at slow_cold, 1.14 at tt,
+       1.28 and 1.34 hot).
+     - The channel capacitance of the switched-on trim switches sits on the
+       Rz side of C2, so the zero lies at Rz (C2 + Cp), and more so at high
+       codes.
+     - Open. The model takes the measured zero, and the sndr holds with it.
