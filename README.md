@@ -7,7 +7,10 @@ NRZ bitstream from a 1.08 to 1.32 V supply shared with the drive's logic, over
 -40 to 125 C. The loop is two active-RC integrators with a series Rz C2 zero,
 a quantizer with a retiming flip-flop on a delayed clock, and one steered P and
 N current cell as the DAC. The loop closes through the quantizer's own latches,
-so no synthesised logic is needed to convert.
+so no synthesised logic is needed to convert. Synthesised test-mode logic
+retimes the bitstream and counts its ones over 4096 clocks for a production
+tester, and a real-number SystemVerilog model of the loop, fed with the blocks'
+figures at each corner, gives the SNDR and the test counts.
 
 ```
             Rin                    R2
@@ -17,15 +20,18 @@ so no synthesised logic is needed to convert.
               └──────◄── dac (drivers, one P and one N cell, steered, NRZ) ◄──────────────────────────┘
                         Idac = vref/(4 Rref), Rref = Rin/4 in the Rin array, vcmo = 1.2 vref, ik0 to the k0 cell
   bias: beta multiplier with start-up ──► ib1 ib2 ibq ibd
+  logic: d ──► bitstream (falling edge), ones counter over 4096 clocks ──► test_data, test_frame
 ```
 
 The loop coefficients come from design/loop.py, which maps the NTF
 (1 - z^-1)^2 to k0 + (c1 s Ts + c0)/(s Ts)^2 for an NRZ pulse delayed by the
 3.5 ns excess loop delay. It gives c0 = 1, c1 = 1.64 (Rz = 41 kOhm with
-C2 = 1 pF) and k0 = 0.2198, which the quantizer realises as a copy of the
-reference current steered by the retimed d into the loads of its degenerated
-preamplifier (11 mV at the quantizer input). Its behavioural loop reads
-64.8 dB of SQNR at -6 dBFS with k0 and 60.6 dB without (`make loop`).
+C2 = 1 pF) and k0 = 0.2198 (11 mV at the quantizer input). Its behavioural
+loop reads 64.8 dB of SQNR at -6 dBFS with k0 and 60.6 dB without
+(`make loop`). The op-amps' closed-loop lag adds 1 to 4 ns to that delay, so
+the quantizer's k0 cell runs from a 25 uA copy of the reference current and
+gives about 27 mV, which the model shows to hold the SNDR at every corner (see
+doc/design_notes.rst).
 
 | Block | File | Contents | View |
 |---|---|---|---|
@@ -35,6 +41,8 @@ preamplifier (11 mV at the quantizer input). Its behavioural loop reads
 | dac | ip/dac.spice | reference op-amp driving a replica of the cells at four times their current, P and N cells with cascoded steering switches, switch drivers, vcmo and ik0 copies, start-up | schematic |
 | bias | ip/bias.spice | beta multiplier with NMOS cascodes and start-up, four 10 uA PMOS outputs | schematic |
 | top | ip/ormct2.spice | the five blocks and the nets between them | |
+| logic | rtl/ormct2_logic.sv, rtl/ormct2_reset_sync.sv, flow/ | bitstream flop on the falling edge, test_mode reset synchroniser, window and ones counters, serial port; stock OpenROAD flow with sg13g2_stdcell | RTL, routed |
+| model | model/*.sv | one real-number module a block, integrated in closed form between the dac's edges (doc/model.rst) | model |
 
 ## Results
 
@@ -77,15 +85,24 @@ slow_cold (45.9 deg). The noise estimate is a stretch row, still missed.
 Two commands on a fresh machine, from the project root:
 
 ```
-make modulator    # draws the layouts, then the whole modulator at tt: density, supply current, build/modulator_tt.png
+make modulator    # draws the layouts, then the whole modulator at tt: density, supply current, the model's density_error, build/modulator_tt.png
 make test         # the project's own tests (pytest)
 ```
+
+Further targets: `make logic` (the logic's Icarus bench), `make flow` (the
+logic through the stock OpenROAD flow, views in build/flow), `make sndr-sweep`
+(the model's SNDR against input level and its spectrum at tt, doc/sndr_sweep.rst),
+`make opamp1-plot`, `make mismatch`, `make crossings` and
+`make datasheet SIGNOFF_RUN=build/signoff RUN_NAME="..."`, which writes
+doc/datasheet.rst from the figures of a sign-off run.
 
 The project needs `signoff`, the sign-off command installed on the machine,
 with ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT. Only a last line of
 SIGNOFF PASS from `signoff run signoff/ormct2.toml` is signed off. Rows not met
 yet stand in signoff/pending, which CI prints. Python packages (numpy, scipy,
-matplotlib, pytest) are installed by the Makefile into build/venv.
+matplotlib, pytest) are installed by the Makefile into build/venv. The model
+and the logic run in Icarus Verilog (iverilog, vvp), the flow needs
+OpenROAD-flow-scripts under $FLOW_HOME with Yosys and OpenROAD.
 
 ## Verification
 
@@ -94,14 +111,20 @@ signoff/ormct2.limits.toml, lists the five blocks as cells with their
 schematics in ip/, and defines the benches in benches/. Every bench feeds vdd
 through the corner's rsupply and lsupply, every transient bench adds the
 clock-rate ripple, and signal and clock sources have rsource and 0.2 ns edges.
-The trim code of each corner comes from benches/trim.inc (code 7 at tt, 2 at
-slow_cold, 13 at slow_hot and fast_hot). The .ac and .noise benches close the
+The trim code of each corner comes from benches/trim.inc (code 6 at tt, 2 at
+slow_cold, 13 at slow_hot and fast_hot), which the model bench's own trim
+search on the extracted integrator1 must match. The .ac and .noise benches close the
 integrator's DC path with a bench-only servo and print the virtual-ground
 common mode (vg_cm).
 
 | Bench | Kind | Prints | Rows |
 |---|---|---|---|
-| modulator | command (benches/modulator.py around benches/modulator.sp) | density, density_int1_corrected, idd_ma | convert_typical, convert_corners, supply_current |
+| modulator | command (benches/modulator.py around benches/modulator.sp, then the model from the same start) | density, density_int1_corrected, idd_ma, model_density, density_error | convert_typical, convert_corners, supply_current, model_agreement |
+| model | command (benches/model.py: benches/characterise.py, then the model in Icarus with the logic) | sndr_db, count_zero, count_span | sndr, sndr_stretch, testmode_zero, testmode_span |
+| logic | command (benches/logic.py, Icarus), no corners | failures, unknown_outputs | logic_bench, logic_reset |
+| flow | command (flow/flow.py, stock OpenROAD flow, OpenSTA at the slow and fast Liberty with a 5% derate), no corners | violations, setup_slack_ns, hold_slack_ns | flow_violations, flow_setup_slack, flow_hold_slack |
+| characterise | command, the model's block parameters (doc/characterise.rst) | 20 parameters | none (read by the model and modulator benches) |
+| sndr_sweep | command, `make sndr-sweep` | peak_sndr_db | none (recorded) |
 | opamp1 | .ac deck | gain_db, gbw_mhz, pm_deg, vg_cm | opamp1_gain, opamp1_gbw, opamp1_pm |
 | opamp2 | .ac deck | pm_deg, vg_cm | opamp2_pm |
 | cmfb | .ac deck | pm_deg for each op-amp | cmfb_pm |
@@ -127,6 +150,17 @@ signoff/integrator1.toml (row time_constant, Rin C1 at the corner's trim code,
 with the planted layout fault tests/faults/input_pair_drains_crossed.patch) and
 signoff/quantizer.toml (row quantizer_clock_to_d). Both are built by
 `make layout` from the kit's PCells into build/gds.
+
+Planted faults, each a patch in tests/faults that the fault check applies to a
+copy and whose row must then fail:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| opamp2_miller_crossed | op-amp 2's Miller capacitors crossed | opamp2_pm |
+| k0_copy_narrow | the k0 current copy drawn 40 um wide instead of 400 um | the model's sndr (57.1 dB at tt) |
+| input_pair_drains_crossed | op-amp 1's input pair drains crossed in the layout | LVS of integrator1 |
+| logic_lsb_first | the count shifted out LSB first | logic_bench |
+| dac_startup_leg_missing | the dac's start-up leg left out | the dac_startup bench at slow_cold |
 
 The design review of the plan is in doc/design_review.rst and the design
 failures met so far are in doc/design_notes.rst.
