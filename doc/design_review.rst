@@ -25,7 +25,8 @@ First review
        stays at 0 in normal operation.
      - blocks the design
      - The bitstream flop has no reset.
-     - Pending: comes with the logic (reset test and logic bench).
+     - logic bench (bitstream follows d with test_mode low) and its reset
+       test.
    * - 2
      - The SR latch edge moves with the decision time, tau ln(Vs/|y|), which
        acts as signal-dependent DAC jitter (59 dB SNR at tau = 50 ps).
@@ -33,7 +34,7 @@ First review
      - A retiming flip-flop on the clock delayed by about 3 ns drives the
        DAC, and the 3.5 ns excess loop delay is mapped into Rz.
      - quantizer bench (retime_margin_ns at every corner), design/loop.py
-       tests; the model's sndr is pending.
+       tests, and the model's sndr at every corner.
    * - 3
      - Op-amp 2, the CMFB pairs and the preamp sat at vdd/2 = 0.54 V at
        1.08 V, less the divider's ripple.
@@ -61,7 +62,9 @@ First review
      - rows pass at the corners, parts fail
      - Op-amp 1, the reference op-amp and the DAC mirrors are sized for
        3 sigma within the budget.
-     - Pending: the 100-seed mismatch run comes with the model.
+     - make mismatch (100 seeds at tt and slow_hot), whose 3-sigma values
+       the model bench takes. The dac gain's sigma (0.17 %) still leaves
+       testmode_span pending.
    * - 7
      - At ss, 125 C, 1.08 V and bcs the constant-gm overdrives grow about
        threefold and Idac rises 9%, so a two-device P stack no longer fits
@@ -80,14 +83,15 @@ First review
        named two NTFs.
      - blocks sndr
      - The NTF is (1 - z^-1)^2, with quantisation budgeted at 144 uV.
-     - design/loop.py tests; the model's sndr is pending.
+     - design/loop.py tests and the model's sndr.
    * - 10
      - The window end state, the 50 Ohm source and a reference loop with
        less than 66 dB of gain take the test span past 8 counts.
      - misses testmode_span
      - Rref carries a segment equal to the driver's 50 Ohm, and the
        reference loop has at least 66 dB and a replica switch.
-     - vref bench (loopgain_db); the model's count_span is pending.
+     - vref bench (loopgain_db) and the model's count_span, which stays
+       pending at the dac gain's 3 sigma.
    * - 11
      - The reference chain's noise reaches both DAC cells in the same sense,
        which doubled the noise estimate.
@@ -102,8 +106,8 @@ First review
      - cuts margin
      - Model and transistors start from the same state, and the modulator
        bench also prints the density corrected by int1's charge.
-     - modulator bench (density_int1_corrected); model_agreement is
-       pending.
+     - modulator bench (density_int1_corrected, and density_error against
+       the model).
    * - 13
      - Separate modulator and agreement runs and faults on the long bench
        made nine long transients, over the 30-minute aim.
@@ -134,7 +138,8 @@ Second review
      - The model must take op-amp 1's offset and the Idac Rin error from a
        fixed-seed mismatch run at each corner, and print the count and span
        furthest from 2048.
-     - Pending: comes with the model.
+     - model bench (count_zero and count_span over the 3-sigma offset and
+       gain).
    * - S2
      - One d/db pair has one crossing voltage, so a P or an N cell turns off
        at every transition and its common-source node recharges from the
@@ -150,8 +155,7 @@ Second review
      - misses testmode_zero with the budgeted offset
      - The difference of the rising and falling DAC delays is held to
        30 ps and printed by the dac block's own bench.
-     - dac_edge bench (edge_skew_ps); the share of mismatch is pending with
-       the mismatch run.
+     - dac_edge bench (edge_skew_ps), and its spread in make mismatch.
 
 Review of the first conversion
 ------------------------------
@@ -178,7 +182,7 @@ reading and hand calculation, which added items 21 to 25.
      - The ELD path k0 = 0.2198 restores the exact NTF (64.8 dB).
      - design/loop.py tests (k0 against the closed form and a direct
        convolution, SQNR with and without k0), the modulator bench at every
-       corner with k0 in the quantizer; the model's sndr is pending.
+       corner with k0 in the quantizer, and the model's sndr.
    * - 15
      - The DAC set the noise (172 to 191 uVrms) and a supply rejection of
        about 5 dB, through weak-inversion cells and a gate filter whose
@@ -251,5 +255,4 @@ reading and hand calculation, which added items 21 to 25.
        span misses by 5.5 counts.
      - misses testmode_span
      - No resonator; k0 alone restores the NTF with a DC gain of one.
-     - design/loop.py (no resonator term); the model's count_span is
-       pending.
+     - design/loop.py (no resonator term) and the model's count_span.
