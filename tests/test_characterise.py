@@ -244,8 +244,11 @@ def test_quantizer_readings_keep_the_sign_of_k0_along_d():
 def test_quantizer_run_checks_the_net_input_and_the_states():
     values = dict(readings(step_a=10e-3, step_b=-10e-3), d_50=1.2, d_75=0.0, d_100=1.2, d_150=0.0)
     characterise.check_quantizer_run(values, 11e-3, 1.2)
+    characterise.check_quantizer_run(values, 11.15e-3, 1.2)
     with pytest.raises(MeasureError, match="latch"):
-        characterise.check_quantizer_run(values, 11.2e-3, 1.2)
+        characterise.check_quantizer_run(values, 11.3e-3, 1.2)
+    with pytest.raises(MeasureError, match="latch"):
+        characterise.check_quantizer_run(values, 10.7e-3, 1.2)
     with pytest.raises(MeasureError, match="before the edge at 75"):
         characterise.check_quantizer_run(dict(values, d_75=1.2), 11e-3, 1.2)
 
