@@ -37,7 +37,7 @@ VIEWS = {
 }
 
 # as benches/trim.inc computes them from the kit's corner values
-TRIM_CODES = {"tt": 7, "slow_cold": 2, "slow_hot": 13, "fast_hot": 13}
+TRIM_CODES = {"tt": 6, "slow_cold": 2, "slow_hot": 13, "fast_hot": 13}
 
 CLOCK_MHZ = 40
 
@@ -397,7 +397,9 @@ delay of about 3.5 ns (14% of Ts) is compensated by k0, a copy of the reference 
 that the retimed d steers into the loads of the quantizer's degenerated preamplifier.
 The loop realises the noise transfer function (1 - z^-1)^2. design/loop.py maps it to
 k0 + (c1 s Ts + c0)/(s Ts)^2 for an NRZ pulse delayed by the excess loop delay, which
-gives c0 = 1, c1 = 1.64 and k0 = 0.2198 (``make loop``).
+gives c0 = 1, c1 = 1.64 and k0 = 0.2198 (``make loop``). The op-amps' closed-loop lag
+adds 1 to 4 ns to the loop's delay, which k0 also has to cover, so the k0 cell runs from
+a 25 uA copy of the reference current and gives about 27 mV at the quantizer input.
 
 .. list-table:: Loop elements
    :header-rows: 1
@@ -418,8 +420,8 @@ gives c0 = 1, c1 = 1.64 and k0 = 0.2198 (``make loop``).
      - 41 kOhm
      - Rz C2 = c1 Ts
    * - k0
-     - 11 mV at the quantizer input
-     - k0 times the 50 mV loop unit
+     - about 27 mV at the quantizer input, from 25 uA
+     - the delay of the loop and the op-amps' lag, as the model shows it
    * - Idac
      - 10 uA in one P and one N cell
      - vref/Rin, equal to the full-scale input current
@@ -436,11 +438,12 @@ code spans 0.77 to 1.27 Cnom in steps of 3.3%, with the nominal code 7. The kit'
 and cmim corners and the rppd temperature coefficient move the RC product from about
 0.80 to 1.23 of nominal, and the code that brings it nearest to nominal is::
 
-    r    = (rsh_rppd / 260 Ohm) (cap_carea / 1.5 fF/um2) (1 + 170e-6 (T - 27) + 0.4e-6 (T - 27)^2)
+    r    = 1.014 (rsh_rppd / 260 Ohm) (cap_carea / 1.5 fF/um2) (1 + 170e-6 (T - 27) + 0.4e-6 (T - 27)^2)
     code = floor(30 (1/r - 0.77) + 0.5), limited to 0 to 15
 
-benches/trim.inc computes it in every testbench, and row time_constant checks Rin C1
-at each corner's code on the extracted integrator1.
+where 1.014 is the wiring that the drawn integrator1 adds to C1. benches/trim.inc
+computes it in every testbench, row time_constant checks Rin C1 at each corner's code
+on the extracted integrator1, and the model bench's own trim search must agree with it.
 
 DAC
 ~~~
@@ -488,7 +491,7 @@ TEST_MODE = """\
 Test mode
 ~~~~~~~~~
 
-The test-mode logic is specified here and is not built yet (see the pending items).
+The test-mode logic is rtl/ormct2_logic.sv, described in full in doc/logic.rst.
 bitstream is d retimed on the falling clock edge by a flip-flop without reset, so it is
 valid in normal operation whatever the state of test_mode. test_mode passes through a
 reset synchroniser, asserted asynchronously and released on the clock. While test_mode
@@ -565,8 +568,8 @@ def page(configs, results, pending, ports, run, folder):
         "",
         pin_table(ports),
         "",
-        "bitstream, test_mode, test_data and test_frame are pins of the test-mode logic, which",
-        "is not built yet.",
+        "bitstream, test_mode, test_data and test_frame are pins of the test-mode logic",
+        "(rtl/ormct2_logic.sv), which takes d from the quantizer and the clock.",
         "",
         "Operating conditions",
         "--------------------",
