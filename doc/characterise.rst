@@ -135,26 +135,26 @@ The trim search runs integrator1_rc.sp once as it stands, for the code of
 trim.inc, and then once for each trial code with the trim pins driven by fixed
 sources through rsource in place of trim.inc. The op-amp, zero and swing
 figures come from one run of the opamp1.sp circuit at trim.inc's code. Its
-operating point is found with gmin stepping switched off
-(``option gminsteps=0 noopiter``), which reaches the same point as the
-stepping that opamp1.sp does in a tenth of the time.
+operating point is found with gmin stepping, which fails at some corners
+before source stepping succeeds. Without gmin stepping the search was a tenth
+as long, but source stepping then failed at slow_cold.
 
 The swing sweep uses the servo resistors in place of C1 and C2, so its
 small-signal gain is that of the op-amp loaded by 20 kOhm, a little below
 opamp1_gain_db. The half-gain points are taken from the incremental gain
 between sweep points, 20 mV of output apart.
 
-Note that int2_zero_ratio is well above 1 (1.07 at slow_cold with code 2, 1.20
-at tt with code 7, 1.34 at fast_hot with code 13). The channel capacitance of
+Note that int2_zero_ratio is well above 1 (1.07 at slow_cold with code 2, 1.14
+at tt with code 6, 1.34 at fast_hot with code 13). The channel capacitance of
 the switched-on trim switches hangs on the Rz side of C2, and the current
 through Rz charges it as well as C2, so the zero lies at about Rz (C2 + Cp).
 With an ideal op-amp and ideal resistors the circuit gives nearly the same
 ratio, and the share grows with the trim code.
 
 At tt the extracted integrator1 has Rin C1 ratios of 0.9859 at code 6 and
-1.0183 at code 7, so the search finds code 6 where trim.inc sets 7, and the
-command raises. The drawn layout adds about 1.4 % to C1 (1.0045 at code 7 on
-the schematic), which trim.inc does not model. The other corners agree.
+1.0183 at code 7, so the search finds code 6. The drawn layout adds about
+1.4 % to C1 (1.0045 at code 7 on the schematic), which trim.inc now counts,
+so it sets code 6 at tt as well. The other corners keep their codes.
 
 Dac
 ---
@@ -170,23 +170,27 @@ Quantizer
 
 One run of the quantizer.sp circuit at ripple phase 0 does what quantizer.sp
 does for each of its four phases: a run to 101 ns measures k0 and the preamp
-gain, and a run to 157 ns places the steps at 1 mV net input and gives k0,
-clock_to_d_ns and the preamp's balance. k0_mv is therefore one ripple phase,
-where the quantizer row takes the mean of four (they differ by about 2 %).
+gain, a run to 157 ns with steps placed from them measures k0 again at the
+steps' own size, and a third run places the steps at 1 mV net input and gives
+k0, clock_to_d_ns and the preamp's balance. The net input must lie within
+0.2 mV of 1 mV, because the retiming edge, not the decision, sets clock to d.
+k0_mv is therefore one ripple phase, where the quantizer row takes the mean of
+four (they differ by about 2 %). Its sign is kept, positive when k0 moves the
+input against d.
 
 The offset is measured from decisions. Each trial is a run of the same circuit
 to 160 ns with step_a and step_b set to the trial levels. The edge at 50 ns
 follows a high decision and tests the threshold after a high decision, and the
 edge at 150 ns follows a low one and tests the other. Both thresholds are
-bisected together in three trials, from the preamp's balance plus and minus k0
-with a bracket of 0.5 mV, so each is known to 0.0625 mV and the offset to the
+bisected together in five trials, from the preamp's balance plus and minus k0
+with a bracket of 2 mV, so each is known to 0.0625 mV and the offset to the
 same. A threshold that every trial decides the same way lies outside its
 bracket, and the command raises.
 
 Run time
 --------
 
-The characterisation takes about two minutes of one core at a corner, most of
-it in the quantizer's transient runs. At slow_cold the steps took 9.5 s (trim),
-5.8 s (integrators), 15.4 s (dac), 69.2 s (quantizer) and 13.1 s (noise),
-113 s in all. slow_hot took 96 s and fast_hot 110 s.
+The characterisation takes a few minutes of one core at a corner, most of it
+in the quantizer's transient runs and the integrators' operating point. The
+model bench, which runs it first, took up to 463 s at a corner in the CI run
+of 322bc4a.
