@@ -46,39 +46,56 @@ doc/design_notes.rst).
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone of eccb8a1,
-whose circuits, benches and configurations this revision keeps (`signoff run`
-on each configuration in signoff/), with integrator1
-and the quantizer simulated from their extracted layouts and the other blocks
-from their schematics. Limits are the specification's. The rows still open
-stand in signoff/pending with their reasons, and CI prints that list.
+The figures below come from one run of .ci/run on a clean clone of 4f543c1
+(`signoff run` on each configuration in signoff/), with integrator1 and the
+quantizer simulated from their extracted layouts and the other blocks from
+their schematics. doc/datasheet.rst lists every row with its view, generated
+from the same run. Limits are the specification's. The rows still open stand
+in signoff/pending with their reasons, and CI prints that list.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | View |
 |---|---|---|---|---|---|---|
-| convert_corners (density at 0.3 FS) | 0.63 to 0.67 | 0.644 | 0.650 | 0.656 | 0.644 | extracted integrator1 and quantizer |
-| supply_current | at most 4.6 mA | 1.57 | | | | same |
+| sndr at -6 dBFS | at least 60 dB | 63.32 | 62.07 | 63.12 | 62.92 | model |
+| sndr_stretch | at least 64 dB (stretch) | 63.32 | 62.07 | 63.12 | 62.92 | model |
+| testmode_zero, furthest of the 3-sigma offset | 2040 to 2056 | 2042 | 2042 | 2043 | 2042 | model with the logic |
+| testmode_span, furthest at 3 sigma | 2040 to 2056 | 2059 | 2060 | 2036 | 2035 | model with the logic, missed |
+| model_agreement (density_error) | at most 0.02 | 0.00625 | 0.00625 | 0 | 0.00625 | model against transistors |
+| convert_corners (density at 0.3 FS) | 0.63 to 0.67 | 0.650 | 0.650 | 0.650 | 0.656 | extracted integrator1 and quantizer |
+| supply_current | at most 4.6 mA | 1.59 | | | | same |
 | opamp1_gain | at least 45 dB | 52.4 | 52.9 | 48.2 | 51.6 | extracted |
-| opamp1_gbw | at least 100 MHz | 141.9 | 110.3 | 167.2 | 186.6 | extracted |
-| opamp1_pm | at least 55 deg | 60.9 | 62.7 | 60.0 | 60.9 | extracted |
-| opamp2_pm | at least 45 deg | 57.1 | 60.4 | 54.8 | 53.0 | schematic |
+| opamp1_gbw | at least 100 MHz | 142.0 | 110.3 | 167.2 | 186.6 | extracted |
+| opamp1_pm | at least 55 deg | 61.5 | 63.1 | 60.2 | 61.1 | extracted |
+| opamp2_pm | at least 45 deg | 57.0 | 60.4 | 54.8 | 53.0 | schematic |
 | cmfb_pm, worse op-amp | at least 45 deg | 54.2 | 55.6 | 53.2 | 53.5 | extracted integrator1 |
-| vref_pm | at least 45 deg | 54.5 | 45.9 | 65.2 | 64.6 | schematic |
-| quantizer_delay | at most 2 ns | 0.81 | 1.87 | 1.46 | 0.59 | extracted |
-| psrr, worst of 20 | at least 46 dB | 57.4 | 50.5 | 46.3 | 51.2 | extracted integrator1 |
+| vref_pm | at least 45 deg | 58.1 | 50.4 | 67.6 | 67.1 | extracted integrator1 |
+| quantizer_delay | at most 2 ns | 0.82 | 1.88 | 1.47 | 0.59 | extracted |
+| psrr, worst of 20 | at least 46 dB | 55.5 | 50.4 | 48.6 | 52.7 | extracted integrator1 |
 | bias_startup, worst of three ramps | at most 2 us | 0 | 0.13 | 0.14 | 0.30 | schematic |
-| noise (stretch) | at most 100 uVrms | 116.2 | 116.6 | 118.4 | 118.7 | extracted integrator1 |
-| time_constant (integrator1 alone) | 0.96 to 1.04 | 1.018 | 1.013 | | 1.011 | extracted |
+| noise (stretch) | at most 100 uVrms | 112.4 | 111.8 | 115.2 | 115.8 | extracted integrator1 |
+| logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | RTL |
+| flow (violations, setup, hold) | 0, at least 0 ns, at least 0 ns | 0, 6.30, 0.099 | | | | routed, slow and fast Liberty |
+| time_constant (integrator1 alone) | 0.96 to 1.04 | 0.986 | 1.013 | | 1.011 | extracted |
 | quantizer_clock_to_d (quantizer alone) | at most 5 ns | 2.91 | 4.65 | | 2.04 | extracted |
 
-The whole CI run (.ci/run on a clean clone of eccb8a1) took 1327 s on 8
-cores, of which the ormct2 rows took 1201 s, its planted faults 40 s and the
-quantizer's own row 49 s. The single-core time of each bench, from its run
-folders in that run, summed over its runs (longest run in brackets): modulator
-4553 s over four corners (1198 s), psrr 1363 s over 80 runs (25 s), quantizer
-459 s (134 s), opamp1 164 s (45 s), cmfb 78 s (21 s), noise 69 s (19 s),
-startup 64 s over 12 runs (14 s), opamp2 45 s (14 s) and vref 26 s (11 s).
-The thinnest margins are psrr at slow_hot (46.3 dB, sample 11) and vref_pm at
-slow_cold (45.9 deg). The noise estimate is a stretch row, still missed.
+testmode_span misses at 3 sigma of the dac's gain. Its attempt and the
+remaining shares of the gain's sigma are in doc/design_notes.rst. The SNDR
+against input level is in doc/sndr_sweep.rst (peak 64.1 dB at -3 dBFS at tt,
+from make sndr-sweep at 4ad8731).
+
+The whole CI run (.ci/run on a clean clone of 4f543c1) took 2015 s on 8
+cores, over the 30-minute aim: the ormct2 rows took 1348 s, its five planted
+faults 479 s (most of it the model bench at four corners under the k0 fault)
+and the quantizer's own configuration 84 s. The wall time of each bench, from
+its run folders in that run, summed over its runs (longest run in brackets):
+modulator 5165 s over four corners (1345 s; the transient and the block
+characterisation run side by side, one ngspice thread each), model 1371 s
+(372 s), psrr 1337 s over 80 runs (25 s), quantizer 683 s (192 s), opamp1
+176 s (48 s), flow 76 s, cmfb 76 s (23 s), noise 70 s (20 s), startup 62 s over
+12 runs (13 s), opamp2 42 s (13 s), vref 16 s (5 s) and logic 1 s. The
+thinnest margins are testmode_zero (2042 against at least 2040),
+quantizer_delay at slow_cold (1.88 ns against 2), psrr at slow_hot (48.6 dB)
+and vref_pm at slow_cold (50.4 deg). The noise estimate
+and sndr_stretch are stretch rows, still missed.
 
 ## Use
 
@@ -136,8 +153,8 @@ common mode (vg_cm).
 | noise | .noise deck, post benches/noise_contributors.py | vn_uvrms, largest contributors | noise (stretch) |
 | dac_edge | .tran deck | rise_ns, fall_ns, edge_skew_ps | none (recorded) |
 
-The whole CI run prints its time at its end. doc/modulator_tt.png is the bitstream and integrator outputs of a tt
-run.
+The whole CI run prints its time at its end. doc/modulator_tt.png is the bitstream and integrator outputs of the tt
+run of the modulator bench in the CI run of 4f543c1.
 
 Other records, outside CI: `make mismatch` (doc/mismatch.rst, 100 fixed seeds
 at tt and slow_hot of op-amp 1's offset, the DAC gain Idac Rin/vref, the P and
