@@ -448,3 +448,24 @@ out of reach after three.
        Rz side of C2, so the zero lies at Rz (C2 + Cp), and more so at high
        codes.
      - Open. The model takes the measured zero, and the sndr holds with it.
+   * - dac
+     - testmode_span at the 3-sigma gain, attempt 2: the reference op-amp's
+       pair (xa1, xa2) at 80/8 um and its mirror (xa3, xa4) at 160/4 um,
+       four times the area of each.
+     - The pair's gate sits on rref, so four times its capacitance lowers
+       the pole there.
+     - Not adopted. The gain's sigma fell from 0.161 to 0.136 % (30 seeds at
+       tt, signoff sim benches/mismatch.toml dac_gain), but vref_pm fell to
+       20.8 deg at slow_cold and 32.9 deg at tt.
+   * - dac
+     - testmode_span at the 3-sigma gain, attempt 3: the mirror alone at
+       160/4 um.
+     - The mirror's share of the offset is small, and its diode node is the
+       reference loop's second pole.
+     - Not adopted. Sigma 0.156 % over the same 30 seeds, and vref_pm 38.2
+       deg at slow_cold. With the resistor array at 0.10 % of sigma and the p
+       mirrors at 0.11 %, a span within 8 counts at 3 sigma needs wider
+       resistor units in the drawn integrator1 and a reference op-amp whose
+       input pair does not set the loop's pole, or a dynamic element matching
+       of the cells, so the row stays open with its best figure, the revision
+       of attempt 1.
