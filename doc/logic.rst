@@ -133,7 +133,9 @@ test_data, test_frame  5 ns output delay    sampled on the falling edge
 bitstream              5 ns output delay    read on the rising edge
 =====================  ===================  ================================================
 
-The run on the RTL of this page gave:
+The flow bench (``make flow``, ``signoff sim signoff/ormct2.toml flow --out build/s_flow -j 2``) at revision
+c9908d4 gave the figures below. The CI run of 4f543c1 printed the same worst slacks
+(6.2992 ns setup, 0.0991 ns hold) and no violation.
 
 ======  ==============  =============  ==========
 Corner  Setup slack     Hold slack     Violations
