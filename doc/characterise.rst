@@ -145,14 +145,15 @@ opamp1_gain_db. The half-gain points are taken from the incremental gain
 between sweep points, 20 mV of output apart.
 
 Note that int2_zero_ratio is well above 1 (1.07 at slow_cold with code 2, 1.14
-at tt with code 6, 1.34 at fast_hot with code 13). The channel capacitance of
+at tt with code 6, 1.34 at fast_hot with code 13, from signoff sim of the
+characterise bench at d102e30 and, for tt, at d8302cf). The channel capacitance of
 the switched-on trim switches hangs on the Rz side of C2, and the current
 through Rz charges it as well as C2, so the zero lies at about Rz (C2 + Cp).
 With an ideal op-amp and ideal resistors the circuit gives nearly the same
 ratio, and the share grows with the trim code.
 
 At tt the extracted integrator1 has Rin C1 ratios of 0.9859 at code 6 and
-1.0183 at code 7, so the search finds code 6. The drawn layout adds about
+1.0183 at code 7 (the run at d102e30), so the search finds code 6. The drawn layout adds about
 1.4 % to C1 (1.0045 at code 7 on the schematic), which trim.inc now counts,
 so it sets code 6 at tt as well. The other corners keep their codes.
 
