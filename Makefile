@@ -30,7 +30,7 @@ build/gds/%.gds: layout/%.py $(wildcard layout/draw.py) ip/%.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r $< -rd output=$@
 
 # signoff sim also judges the rows that this bench serves, so the run is judged here by the
-# figures it printed; the progress of the transient is printed every 30 s meanwhile
+# figures it printed; every 30 s meanwhile a line tells how far the transient and the block runs have got
 MODULATOR_RUN := build/signoff/ormct2.sim.modulator/spec/modulator/tt
 
 modulator: $(VENV)/ready layout

@@ -48,6 +48,7 @@ xrref_segment_d rref_tap_d 0 0 rppd w=4u l=0.5u b=0
 * between the settled output levels after it, because switch-gate feedthrough
 * spikes the current before the d edge reaches vdd/2.
 .control
+set num_threads=1
 run
 let output = i(voutn) - i(voutp)
 meas tran output_low avg output from=90n to=99n

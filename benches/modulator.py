@@ -87,7 +87,7 @@ def main():
 
     # The transistor run and the block characterisation run side by side, one ngspice thread each.
     with open(folder / "modulator_run.log", "w") as log:
-        # unbuffered, so that the log shows ngspice's progress while it runs (make modulator prints it)
+        # unbuffered, so that make modulator's progress line reads the log as it grows
         transistors = subprocess.Popen(["stdbuf", "-o0", "-e0", "ngspice", "-b", str(deck)], cwd=folder,
                                        stdout=log, stderr=subprocess.STDOUT)
         try:

@@ -29,6 +29,7 @@ xwire_db db 0 cparasitic c=10f
 .tran 0.05n 5.02u
 
 .control
+set num_threads=1
 run
 linearize v(clk) v(d) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) i(vsupply)
 wrdata modulator.txt v(clk) v(d) v(xdut.int1p)-v(xdut.int1n) v(xdut.int2p)-v(xdut.int2n) i(vsupply)

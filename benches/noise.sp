@@ -49,6 +49,7 @@ rservo_n servo_n vgn 20k
 
 * the estimate counts only with the integrator at vcm and the reference loop settled
 .control
+set num_threads=1
 op
 let vg_cm = (v(vgp) + v(vgn))/2
 print vg_cm

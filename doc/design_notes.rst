@@ -469,3 +469,24 @@ out of reach after three.
        input pair does not set the loop's pole, or a dynamic element matching
        of the cells, so the row stays open with its best figure, the revision
        of attempt 1.
+   * - modulator bench
+     - In a CI run on a clean clone of 42a0a02 the four transient runs had
+       not finished after the bench's 45-minute time-out, so
+       model_agreement, supply_current and the two convert rows gave no
+       figure.
+     - That machine ran ngspice about twice as slowly as the one of the
+       earlier CI runs: the tt run took 37 min alone there (make modulator,
+       same figures as before: density 0.65, density_error 0.00625) against
+       22 min, and the four corners share the cores with the other benches
+       in CI.
+     - The modulator bench's time-out is 100 minutes and the model bench's
+       30 (it reached 911 s of its 20 in that run); they stop a hung run
+       and set no figure. The decks without it now set num_threads=1.
+   * - make modulator
+     - The progress line stayed at "setting up" for the whole transient.
+     - signoff's spiceinit sets norefvalue, so ngspice writes no
+       reference value to the log, and unset in the deck does not clear
+       the flag once set.
+     - The line says that the transient runs and counts the block
+       characterisation decks written beside it, naming the newest; it
+       still reads the reference value where ngspice writes one.
