@@ -97,6 +97,15 @@ quantizer_delay at slow_cold (1.88 ns against 2), psrr at slow_hot (48.6 dB)
 and vref_pm at slow_cold (50.4 deg). The noise estimate
 and sndr_stretch are stretch rows, still missed.
 
+A later CI run, on a clean clone of 3646672 (the same circuits and benches,
+longer bench time-outs) on a machine that runs ngspice about twice as slowly,
+printed every figure of the table above unchanged and took 4278 s: the ormct2
+rows 2766 s, its planted faults 1167 s. There the four modulator runs took
+2451 to 2760 s and the model runs 596 to 695 s (911 s in the run before it on
+that machine, of 42a0a02, whose modulator runs met their old 45-minute
+time-out), which is why the modulator bench's time-out is 100 minutes and the
+model bench's 30.
+
 ## Use
 
 Two commands on a fresh machine, from the project root:
