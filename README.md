@@ -102,7 +102,7 @@ longer bench time-outs) on a machine that runs ngspice about twice as slowly,
 printed every figure of the table above unchanged and took 4278 s: the ormct2
 rows 2766 s, its planted faults 1167 s. There the four modulator runs took
 2451 to 2760 s and the model runs 596 to 695 s (911 s in the run before it on
-that machine, of 42a0a02, whose modulator runs met their old 45-minute
+that machine, of 42a0a02, whose modulator runs ran into their old 45-minute
 time-out), which is why the modulator bench's time-out is 100 minutes and the
 model bench's 30.
 
