@@ -455,7 +455,8 @@ out of reach after three.
      - The pair's gate sits on rref, so four times its capacitance lowers
        the pole there.
      - Not adopted. The gain's sigma fell from 0.161 to 0.136 % (30 seeds at
-       tt, signoff sim benches/mismatch.toml dac_gain), but vref_pm fell to
+       tt, signoff sim benches/mismatch.toml dac_gain on a scratch copy of
+       the dac with these sizes, not kept), but vref_pm fell to
        20.8 deg at slow_cold and 32.9 deg at tt.
    * - dac
      - testmode_span at the 3-sigma gain, attempt 3: the mirror alone at
@@ -475,9 +476,10 @@ out of reach after three.
        model_agreement, supply_current and the two convert rows gave no
        figure.
      - That machine ran ngspice about twice as slowly as the one of the
-       earlier CI runs: the tt run took 37 min alone there (make modulator,
-       same figures as before: density 0.65, density_error 0.00625) against
-       22 min, and the four corners share the cores with the other benches
+       earlier CI runs: the tt run took 37 min alone there (make modulator
+       on 42a0a02 with num_threads=1 added to the deck, as committed in
+       3646672; same figures as before: density 0.65, density_error
+       0.00625) against 22 min, and the four corners share the cores with the other benches
        in CI.
      - The modulator bench's time-out is 100 minutes and the model bench's
        30 (it reached 911 s of its 20 in that run); they stop a hung run

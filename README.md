@@ -50,7 +50,7 @@ The figures below come from one run of .ci/run on a clean clone of 4f543c1
 (`signoff run` on each configuration in signoff/), with integrator1 and the
 quantizer simulated from their extracted layouts and the other blocks from
 their schematics. doc/datasheet.rst lists every row with its view, generated
-from the same run. Limits are the specification's. The rows still open stand
+from the later CI run of 3646672, which printed the same figures. Limits are the specification's. The rows still open stand
 in signoff/pending with their reasons, and CI prints that list.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | View |
