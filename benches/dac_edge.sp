@@ -61,7 +61,7 @@ meas tran output_fall when output=$&output_mid fall=1 td=$&d_fall
 meas tran idd_average avg i(vsupply) from=100n to=200n
 let rise_ns = (output_rise - d_rise)*1e9
 let fall_ns = (output_fall - d_fall)*1e9
-let edge_skew_ps = abs(rise_ns - fall_ns)*1e3
+let edge_skew_ps = (rise_ns - fall_ns)*1e3
 let idd_ma = -idd_average*1e3
 echo rise_ns = $&rise_ns
 echo fall_ns = $&fall_ns
