@@ -44,18 +44,22 @@ modulator: $(VENV)/ready layout
 	cp $(MODULATOR_RUN)/modulator.png build/modulator_tt.png
 	@echo "bitstream and integrator outputs: build/modulator_tt.png"
 
-# 100 fixed seeds at tt and slow_hot of the blocks that set the test counts
-MISMATCH_RUN := $(SIGNOFF) sim benches/mismatch.toml offset dac_gain dac_edge --corner tt,slow_hot --samples 100 -j 3 --out build/mismatch
+# 100 fixed seeds at every corner of the figures behind the test counts, beside the model bench's own 20
+MISMATCH_CORNERS := tt,slow_cold,slow_hot,fast_hot
+MISMATCH_RUN := $(SIGNOFF) sim benches/mismatch.toml mismatch_op skew --corner $(MISMATCH_CORNERS) --samples 100 -j 2 --out build/mismatch
+MISMATCH_MODEL_RUN := $(SIGNOFF) sim $(CONFIG) model --corner $(MISMATCH_CORNERS) -j 1 --out build/mismatch_model
 
+# the model run exits 1 while a row is missed, so it is judged by the figures that the summary reads
 mismatch: $(VENV)/ready
 	$(WITH_VENV) $(MISMATCH_RUN)
-	$(PYTHON) benches/mismatch_summary.py build/mismatch/spec/values.csv 100 "$(MISMATCH_RUN)" "$$(git describe --always --dirty)" build/mismatch.toml > build/mismatch.rst
+	-$(WITH_VENV) $(MISMATCH_MODEL_RUN)
+	$(PYTHON) benches/mismatch_summary.py build/mismatch/spec/values.csv 100 "$(MISMATCH_RUN)" \
+	  build/mismatch_model/spec/model "$(MISMATCH_MODEL_RUN)" "$$(git describe --always --dirty)" > build/mismatch.rst
 	cp build/mismatch.rst doc/mismatch.rst
-	cp build/mismatch.toml model/mismatch.toml
 
 # each block's shortest bench once at the crossings outside the four corners
 CROSSINGS := cold_fast_passives,hot_fast_low_supply,hot_fast_low_supply_slow_passives
-CROSSINGS_RUN := $(SIGNOFF) sim benches/crossings.toml opamp1 opamp2 cmfb vref quantizer startup --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings
+CROSSINGS_RUN := $(SIGNOFF) sim benches/crossings.toml opamp1 opamp2 cmfb vref psrr quantizer startup dac_startup --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings
 
 # signoff sim exits 1 while a row is missed, so the run is judged by the figures it wrote
 crossings: $(VENV)/ready layout

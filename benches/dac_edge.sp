@@ -40,7 +40,7 @@ xrref_segment_c rref_tap_c 0 0 rppd w=4u l=0.5u b=0
 xrref_d rref rref_tap_d 0 rppd w=1u l=194.3u b=0
 xrref_segment_d rref_tap_d 0 0 rppd w=4u l=0.5u b=0
 
-.tran 5p {4*period}
+.tran 20p {9*period}
 .save v(d) i(voutp) i(voutn) i(vsupply)
 .csparam half_vdd = {vdd/2}
 
@@ -51,14 +51,14 @@ xrref_segment_d rref_tap_d 0 0 rppd w=4u l=0.5u b=0
 set num_threads=1
 run
 let output = i(voutn) - i(voutp)
-meas tran output_low avg output from=90n to=99n
-meas tran output_high avg output from=115n to=124n
+meas tran output_low avg output from=390n to=399n
+meas tran output_high avg output from=415n to=424n
 let output_mid = (output_low + output_high)/2
-meas tran d_rise when v(d)=$&half_vdd rise=1 td=95n
-meas tran d_fall when v(d)=$&half_vdd fall=1 td=120n
+meas tran d_rise when v(d)=$&half_vdd rise=1 td=395n
+meas tran d_fall when v(d)=$&half_vdd fall=1 td=420n
 meas tran output_rise when output=$&output_mid rise=1 td=$&d_rise
 meas tran output_fall when output=$&output_mid fall=1 td=$&d_fall
-meas tran idd_average avg i(vsupply) from=100n to=200n
+meas tran idd_average avg i(vsupply) from=300n to=400n
 let rise_ns = (output_rise - d_rise)*1e9
 let fall_ns = (output_fall - d_fall)*1e9
 let edge_skew_ps = (rise_ns - fall_ns)*1e3

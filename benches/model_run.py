@@ -2,6 +2,7 @@
 
 import math
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,6 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_HZ = 40e6
+WINDOW = 4096
 
 # model parameter: the characterisation figure that sets it
 FROM_BLOCKS = {
@@ -48,6 +50,7 @@ class Stimulus:
     seed: int = 1
     offset_mv: float = 0.0
     gain_scale: float = 1.0
+    skew_ps: float = None
     test_start: int = -1
     frames: int = 0
     trace_cycles: int = 0
@@ -80,6 +83,10 @@ def include(values, stimulus):
     """The run's include for benches/model_tb.sv."""
     model = dict(values)
     model["DacGain"] = values["DacGain"] * stimulus.gain_scale
+    if stimulus.skew_ps is not None:
+        middle = (values["DacRiseNs"] + values["DacFallNs"]) / 2
+        model["DacRiseNs"] = middle + stimulus.skew_ps / 2000
+        model["DacFallNs"] = middle - stimulus.skew_ps / 2000
     model["Int1OffsetMv"] = stimulus.offset_mv
     if not stimulus.noise:
         model["NoiseUvrms"] = model["DacNoiseUvrms"] = 0.0
@@ -104,8 +111,26 @@ def sources():
     return files + [ROOT / "benches" / "model_tb.sv"]
 
 
+def check_frames(bits, frames):
+    """Each frame's count against the ones of its window in the bitstream.
+
+    frames holds (count, cycle) with the cycle at the frame's first bit. The window ends at the
+    rising edge before that cycle, which wrote bit cycle - 2 of the record (the record starts at cycle 1).
+    """
+    for number, (count, cycle) in enumerate(frames, 1):
+        start, end = cycle - WINDOW - 1, cycle - 1
+        if start < 0 or end > len(bits):
+            raise ModelError(f"frame {number}'s window, bits {start} to {end - 1}, lies outside the record of {len(bits)}")
+        tally = int(np.sum(bits[start:end]))
+        if tally != count:
+            raise ModelError(f"frame {number} counts {count} ones, but its window of the bitstream holds {tally}")
+
+
 def run(folder, values, stimulus, name="model"):
     """Compiles and runs one model run in its own folder under folder; returns its bitstream and frame counts."""
+    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
+    if missing:
+        raise ModelError(f"{' and '.join(missing)} not found; the model runs in Icarus Verilog")
     where = Path(folder) / name
     where.mkdir(parents=True, exist_ok=True)
     (where / "model_run.svh").write_text(include(values, stimulus))
@@ -124,7 +149,9 @@ def run(folder, values, stimulus, name="model"):
     bits = np.loadtxt(where / "model_bits.txt", dtype=int, ndmin=1)
     if len(bits) != stimulus.cycles or not np.all((bits == 0) | (bits == 1)):
         raise ModelError(f"{where}/model_bits.txt holds {len(bits)} bits, not {stimulus.cycles} of 0 and 1")
-    counts = [int(match) for match in re.findall(r"^frame \d+ count = (\d+)$", log, re.MULTILINE)]
-    if len(counts) < stimulus.frames:
-        raise ModelError(f"the model run in {where} gave {len(counts)} frames, not {stimulus.frames}")
-    return Result(bits, counts, log)
+    frames = [(int(count), int(cycle)) for count, cycle in
+              re.findall(r"^frame \d+ count = (\d+) from cycle (\d+)$", log, re.MULTILINE)]
+    if len(frames) < stimulus.frames:
+        raise ModelError(f"the model run in {where} gave {len(frames)} frames, not {stimulus.frames}")
+    check_frames(bits, frames)
+    return Result(bits, [count for count, _ in frames[:stimulus.frames]], log)

@@ -67,6 +67,7 @@ module model_tb;
   integer trace_file;
   integer frames = 0;
   integer frame_bits = 0;
+  integer frame_cycle = 0;
   integer count = 0;
 
   initial begin
@@ -89,14 +90,16 @@ module model_tb;
     cycle <= cycle + 1;
   end
 
-  // test frames, MSB first
+  // test frames, MSB first, each with the cycle of its first bit
   always @(negedge clk) begin
     if (test_frame === 1'b1) begin
+      if (frame_bits == 0)
+        frame_cycle = cycle;
       count = 2 * count + (test_data === 1'b1);
       frame_bits = frame_bits + 1;
       if (frame_bits == 13) begin
         frames = frames + 1;
-        $display("frame %0d count = %0d", frames, count);
+        $display("frame %0d count = %0d from cycle %0d", frames, count, frame_cycle);
         count = 0;
         frame_bits = 0;
       end

@@ -26,7 +26,9 @@ xwire_d d 0 cparasitic c=10f
 xwire_db db 0 cparasitic c=10f
 
 .save v(clk) v(d) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) i(vsupply)
-.tran 0.05n 5.02u
+* tstep sets the 50 ps grid of the written record; the largest step is given on its own because
+* tstep alone would also cap it at 50 ps (design notes, modulator bench)
+.tran 0.05n 5.02u 0 0.25n
 
 .control
 set num_threads=1

@@ -492,3 +492,68 @@ out of reach after three.
      - The line says that the transient runs and counts the block
        characterisation decks written beside it, naming the newest; it
        still reads the reference value where ngspice writes one.
+   * - modulator bench
+     - One 200-cycle transient took about 1040 s at tt (the run of
+       ``signoff sim signoff/ormct2.toml modulator --corner tt`` at
+       3c2b506), most of CI's CPU time over four corners.
+     - ``.tran 0.05n 5.02u`` also capped the step at 50 ps, although the
+       truncation error allowed more. The written record needs only the
+       50 ps grid, which linearize makes.
+     - The largest step is given on its own as 0.25 ns. The same deck at
+       tt (same header and netlist, plain ngspice beside the others) took
+       766 s for 67103 accepted and 26507 rejected steps. Its bits equal
+       the 50 ps run's for the first 136 cycles, int1 stays within
+       0.38 mV of it over the first 130, and density (0.650), idd
+       (1.591 mA) and density_error (0.00625) are unchanged. The runs at
+       0.5 and 1 ns took the same steps (the error sets them) and equal
+       the 0.25 ns run bit for bit. Not adopted: reltol 1e-3 (2.5 times
+       faster, but int1 2.8 mV off within 30 cycles and the bits apart
+       from cycle 32), KLU (same trajectory, no faster), and the
+       trapezoidal method (15% fewer steps, but gear is what keeps the
+       kit's devices clear of 'timestep too small').
+   * - dac
+     - The 20-seed edge skew had a sigma of 29.7 ps at tt with the slow
+       driver halves at four times their W and L.
+     - The fast halves of the n switch drivers (xd6, xd8) set the n edge
+       at about 7 ps/mV of their threshold, because their vsg is only vcn,
+       and the minimum-size xd1 and xd3 came next.
+     - xd6 and xd8 at 24/0.39 um and xd1 and xd3 at 16/0.52 um, beside the
+       slow halves. Sigma 5.5 ps and mean 0.9 ps at tt (``signoff sim
+       benches/mismatch.toml dac_edge --corner tt --samples 20``). The
+       other corners are read by the model bench.
+   * - dac_edge bench
+     - A nominal skew of -12 ps at tt, against -0.3 ps when settled.
+     - The second period's edges still carried the recovery of vcp and vcn
+       from the bench's operating point.
+     - The bench reads the eighth period at a 20 ps step, which equals a
+       5 ps step within 0.1 ps.
+   * - noise bench
+     - The split of the noise into white and flicker gave a flicker share
+       of 79% for the P cell, referred to the output.
+     - ngspice 45 writes one input-referred white component of each
+       device with its output-referred total, and flicker is referred by
+       another ratio than white noise.
+     - The post leaves that entry out, takes white as the rest of the
+       device's input-referred total and checks the sum. Flicker is 7% of
+       the P cell's power and 3.7% of the N cell's at tt.
+   * - dac
+     - P units at 16 um length (gm/I from 11.5 to 8.9 at slow_hot) cut the
+       noise to 102 uVrms at tt and 105 at slow_hot, but took psrr at
+       slow_hot to 36.2 dB (worst of 20, ``signoff sim
+       signoff/ormct2.toml psrr --corner slow_hot``).
+     - The longer units halve the reference loop's gain at 100 kHz (64.8
+       and 58.5 dB at slow_hot and fast_hot), which holds the cells
+       against vdd.
+     - Taken back to 8 um. The noise stretch stays open.
+   * - integrator1
+     - Op-amp 1's offset sigma of 0.75 to 0.86 mV (3 sigma up to 2.6 mV).
+     - By switching mismatch off group by group (60 seeds at tt): the
+       input pair 0.75 mV, the first-stage loads 0.32 mV, the second stage
+       0.04 mV, the CMFB pair none.
+     - A revision with the pair at 80/2 um, loads at 1.25 um length and a
+       second stage of 1.33 times the gm gave a sigma of 0.47 to 0.52 mV
+       over 20 seeds at the four corners, and met every op-amp 1 row on its
+       extraction (DRC and LVS clean), but psrr at slow_hot read 46.18 dB
+       and cmfb_pm 48.7 deg. Not in the netlist yet. Loads at 2 um length
+       had taken cmfb_pm to 23 to 37 deg, and a fixed load part, a
+       filtered load part and a degenerated error pair all failed.

@@ -256,3 +256,164 @@ reading and hand calculation, which added items 21 to 25.
      - misses testmode_span
      - No resonator; k0 alone restores the NTF with a DC gain of one.
      - design/loop.py (no resonator term) and the model's count_span.
+
+Review after the model
+----------------------
+
+The build with the model and the logic was reviewed against its CI run at all
+four corners, by reading its benches and model and by hand calculation. A first
+revision that rescaled the front end (Idac 20 uA, Rin 25 kOhm, C1 5 pF) was
+reviewed in turn, and items 41 to 45 dropped it. Items 31 to 34 and 37 concern
+the loop's dynamics and the model's agreement, which the next revision
+builds; until then they stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The counts' 3 sigma offset and gain came from a committed mismatch
+       record at tt and slow_hot, written before the k0 copy changed, and
+       slow_cold and fast_hot borrowed another corner's figures.
+     - a row rests on no simulation at its corner
+     - The model bench runs 20 fixed seeds of op-amp 1's offset, the gain
+       Idac Rin/vref and the signed edge skew at its own corner. No bench
+       reads a record.
+     - model bench at every corner (the mean and sigma of each figure).
+   * - 27
+     - The zero count left out the DAC's edge skew, about 82 counts a
+       nanosecond at 0 FS, and the dac_edge bench printed it without its
+       sign.
+     - misses testmode_zero
+     - The skew is printed with its sign and applied at its mean plus and
+       minus 3 sigma. The drivers are sized for matching, the fast halves
+       of the n switch drivers most, because their vsg is only vcn.
+     - model bench (count_zero), dac_edge bench (edge_skew_ps signed).
+   * - 28
+     - The gain sigma of 0.17% takes the span 10.6 counts at 3 sigma.
+     - misses testmode_span
+     - None within this architecture. Three attempts are recorded and the
+       row stays printed with its best figure.
+     - model bench (count_span), the pending line of testmode_span.
+   * - 29
+     - Most of the DAC's noise was the flicker noise of its units (79% of
+       the P cell's power at tt).
+     - misses the noise stretch
+     - Units at lower gm/I with more area, within the slow_hot headroom.
+       The noise post, which now splits each contributor referred to the
+       input, shows flicker at 7% of the P cell's power and 3.7% of the N
+       cell's, so the 79% was an output-referred share and the cells' noise
+       is channel thermal noise. P units at 16 um length reached 102 uVrms
+       at tt but took psrr at slow_hot to 36 dB, and were taken back.
+     - noise bench and its post (white and flicker of each contributor).
+   * - 30
+     - The noise bench holds the DAC at full scale, so its figure is a
+       bound, not the in-band noise in operation.
+     - overstates the noise
+     - The row is read as a bound. The model takes the shares apart.
+     - noise bench. The model's split of the shares is not built yet
+       (pending, model_dynamics).
+   * - 31
+     - Switch-gate charge on vcp may make the cell current follow the
+       transition density.
+     - unmeasured gain error
+     - A DAC bench at two transition densities printing the charge per
+       clock.
+     - not built yet (pending, model_dynamics).
+   * - 32
+     - Over 160 cycles a 0.02 density error needs a DAC gain 13% wrong, so
+       model_agreement can't see the loop's dynamics (the k0 fault leaves it
+       unmoved).
+     - the model's main check is blind
+     - A second agreement figure on the int1 and int2 trajectories.
+     - not built yet (pending, model_dynamics).
+   * - 33
+     - The model's lag takes a feedback factor of one and its DAC edges the
+       midpoint crossing.
+     - optimistic SNDR margin
+     - Lag from the integrator's closed-loop phase, edges by equal charge.
+     - not built yet (pending, model_dynamics).
+   * - 34
+     - The model has no supply ripple, slew, clock jitter or quantizer
+       hysteresis.
+     - SNDR claimed with ripple
+     - Model them or state them as conditions the SNDR does not cover.
+     - not built yet (pending, model_dynamics).
+   * - 35
+     - One frame at one start phase carries up to 1.5 counts from the
+       integrator states at its ends.
+     - cuts margin on both counts
+     - Eight frames with different start phases, the furthest printed.
+     - model bench (count_zero, count_span).
+   * - 36
+     - The model bench checked only the frames' lengths.
+     - the bench around the model is not self-checking
+     - Each frame's count is compared with the tally of the bits of its
+       window, and the bench fails on any difference.
+     - model bench, and the model tests with a planted miscount.
+   * - 37
+     - No run powers the loop up from 0 V or overloads the input.
+     - possible hang
+     - The model's recovery from 1.5 FS and a transistor run from a 0 V
+       supply.
+     - not built yet (pending, loop_recovery).
+   * - 38
+     - The crossings were recorded before the dac and k0 changes.
+     - the corners are not closed
+     - make crossings again on the current netlists, with psrr and
+       dac_startup added.
+     - make crossings, which now runs both. Not run again on these
+       netlists yet (pending, crossings).
+   * - 39
+     - A noise test at rel = 0.3 passed a factor of 2 in power, the Icarus
+       tests skipped without iverilog, and the loop figures had no
+       known-answer test.
+     - tests that can't fail
+     - Power within 10%, a missing tool fails, a synthetic one-pole record.
+     - tests/test_model.py, tests/test_characterise.py.
+   * - 40
+     - The modulator's transient took 1177 s a corner, and CI 1780 to
+       4278 s.
+     - misses the 30-minute aim
+     - Largest step chosen by measurement, the mismatch runs fitted in.
+       The step turned out to be set by the truncation error, so the
+       0.25 ns cap saves about a quarter of the run, not more.
+     - the design notes (modulator bench), CI's printed wall and CPU time.
+   * - 41
+     - The rescaled span budget does not close (unit sigma falls by the
+       square root of 2, the span takes two windows' end states).
+     - misses testmode_span
+     - The span is declared out of reach.
+     - the pending line of testmode_span.
+   * - 42
+     - A fourfold reference pair at half of Rref halves the pole at rref.
+     - misses vref_pm
+     - Not adopted.
+     - design notes (dac, attempt 2).
+   * - 43
+     - C1 at 5 pF with a doubled pair takes op-amp 1 to about 47 to 50 deg.
+     - misses opamp1_pm
+     - The rescaling is dropped. The larger pair comes with a second stage
+       of 1.33 times the gm. That revision is drawn and met every op-amp 1
+       row on its extraction, but left psrr at slow_hot 0.18 dB above its
+       limit, so it is not in this netlist yet (design notes, integrator1).
+     - opamp1 bench on the extracted integrator1.
+   * - 44
+     - Twenty seeds of the three figures cost about 500 s a corner, and the
+       k0 fault repeated them at four corners.
+     - misses the 30-minute aim
+     - One operating-point deck a seed, a short skew transient, workers,
+       and the k0 fault at one corner.
+     - model bench run times, the k0 fault's command.
+   * - 45
+     - Twenty seeds pin sigma only to about plus or minus 20%.
+     - cuts margin on the zero count
+     - make mismatch keeps 100 seeds at each corner as the cross-check, and
+       the model page states the method.
+     - doc/model.rst. make mismatch at four corners has not run yet
+       (pending, mismatch_record).

@@ -63,9 +63,12 @@ Runs
 benches/model_tb.sv drives the model with the 40 MHz clock (first rising edge
 at 12.5 ns, as in the transistor deck), a dc level or a coherent sine, and
 feeds d to ormct2_logic. It writes the bitstream after each sampling edge and
-decodes the test frames on the falling edge. benches/model_run.py writes the
-run's parameters as an include, compiles and runs it, and refuses a run that
-did not reach its end, a short record or missing frames.
+decodes the test frames on the falling edge, each with the cycle of its first
+bit. benches/model_run.py writes the run's parameters as an include, compiles
+and runs it, and refuses a run that did not reach its end, a short record or
+missing frames. It also tallies the ones of each frame's 4096-clock window in
+the bitstream and refuses a run in which any frame's count differs from that
+tally.
 
 .. list-table::
    :header-rows: 1
@@ -76,23 +79,80 @@ did not reach its end, a short record or missing frames.
      - 2^16 clocks at -6 dBFS, tone at bin 131 (80 kHz), noise on, the
        in-band SNDR by design/spectrum.py, as in design/loop.py
    * - count_zero
-     - 0 FS with op-amp 1's offset at the mean less and plus 3 sigma, 512
-       clocks with test_mode low, then the first full frame; the count
-       furthest from 2048
+     - 0 FS at the four combinations of op-amp 1's offset and the dac's edge
+       skew, each at its mean less and plus 3 sigma, eight frames each; the
+       count furthest from 2048
    * - count_span
-     - +0.5 FS less -0.5 FS, at each end of the offset's range and of the
-       gain's 3-sigma range; the span furthest from 2048
+     - +0.5 FS less -0.5 FS, frame by frame, at the four combinations of the
+       offset's 3-sigma ends and the gain's 3-sigma range, eight frames
+       each; the span furthest from 2048
    * - density_error
      - the modulator bench runs the model for 200 cycles at 0.3 FS from the
        transistor deck's start (integrators empty, last decision a zero),
        with no noise and no mismatch, and compares the ones density of the
        last 160 cycles
 
-The 3-sigma values come from model/mismatch.toml, which `make mismatch`
-writes with the mismatch page. Its corners are tt and slow_hot. At slow_cold
-and fast_hot the model takes the recorded corner whose range reaches furthest.
-The gain's mean is the circuit's own and is already in the characterised
-Idac Rin/vref, so only its sigma is applied there.
+Each count run settles for 512 clocks with test_mode low and then reads eight
+frames back to back. The noise is on, so each frame starts from another state
+of the loop and of its idle pattern, which is what a tester meets when it
+raises test_mode at an arbitrary time.
+
+Mismatch
+--------
+
+The 3-sigma values are drawn in the model bench itself, at its corner, from
+20 fixed seeds (1 to 20). Each seed's decks take the corner's header with
+every process section swapped for the kit's _mismatch variant (mos_tt to
+mos_tt_mismatch, res_wcs to res_wcs_mismatch, and so on for the lv and hv
+transistors, resistors, capacitors and HBTs) and with .option seed set to the
+seed, as signoff's own sampled runs do. A header that lacks one of these
+sections fails the bench. Integrator1 is extracted and has no op-amp
+subcircuit of its own, so the offset is measured on the whole cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Deck
+     - Measurement
+   * - offset_mv
+     - benches/mismatch_op.sp, one operating point
+     - integrator1 and the dac at full scale with d high, the outputs tied
+       back to the virtual grounds through 20 kOhm; the offset is minus the
+       difference of the virtual grounds
+   * - gain_error_pct
+     - the same operating point
+     - Idac Rin/vref less one, with each input current scaled to its value
+       at a virtual ground of exactly vcm, as in the dac_gain bench (the two
+       agreed to 0.0011 % on five seeds)
+   * - edge_skew_ps
+     - benches/dac_edge.sp with its transient and control replaced
+     - rising less falling delay of the dac's output at the rise and fall
+       of d that the dac_edge bench measures
+
+The skew transient keeps the dac_edge bench's length, because the skew settles
+slowly from the operating point, and limits its step to 2 ns, beyond which the
+solver's own error control sets the step and the run is no shorter. On the
+first five seeds at tt, ``signoff sim benches/mismatch.toml skew dac_edge
+--corner tt --samples 5 -j 1`` at 3c2b506-dirty (the dac drivers under
+revision) gave the short run within 1.9 ps of the dac_edge bench's own
+(10.6, -9.6, 9.5, -10.2 and -2.3 ps against 8.7, -8.3, 9.3, -9.9 and -2.5 ps),
+against a sigma of about 10 ps.
+
+The bench prints the mean and sigma of each figure (offset_mean_mv,
+offset_sigma_mv, gain_mean_pct, gain_sigma_pct, skew_mean_ps, skew_sigma_ps).
+The offset enters the model as Int1OffsetMv. The gain's mean is the circuit's
+own and is already in the characterised Idac Rin/vref, so only its sigma is
+applied, as a scale on DacGain. The skew is applied as a difference of the
+rising and falling delays about their characterised middle, so that DacRiseNs
+less DacFallNs equals the skew.
+
+The ends of each range are combined linearly, which is conservative because
+the three figures are independent and all reach 3 sigma together far less
+often than each alone. With 20 seeds a sigma is known to about 16 % in one
+standard error, so a 3-sigma end can lie about a fifth away from the true one.
+`make mismatch` draws 100 seeds of the same decks at every corner and sets the
+model bench's 20-seed figures beside them (doc/mismatch.rst).
 
 Limits of the model
 -------------------

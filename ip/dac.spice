@@ -72,16 +72,16 @@ xc7 outp gnp ns vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd
 xc8 outn gnn ns vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; matched to xc7
 
 * p switch drivers, between vdd and vcp
-xd1 gpn d vcp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                                   ; fast fall, p pair crosses low, 4 um for the 40 um switch gate (2 um drove 20 um)
-xd2 gpn d vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                  ; weak pull-up, scaled with the switch so make-before-break keeps its timing
-xd3 gpp db vcp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                                  ; fast fall, p pair crosses low, 4 um for the 40 um switch gate (2 um drove 20 um)
-xd4 gpp db vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                                 ; weak pull-up, scaled with the switch so make-before-break keeps its timing
+xd1 gpn d vcp vss sg13_lv_nmos w=16u l=0.52u ng=2 as=5.44p ad=3.04p ps=33.36u pd=22.76u                              ; fast fall, p pair crosses low, 16 times the area of 4/0.13 um for the matching of the edges
+xd2 gpn d vdd vdd sg13_lv_pmos w=4u l=1.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                                 ; weak pull-up, 1/0.3 um at four times w and l, for the matching of the edges
+xd3 gpp db vcp vss sg13_lv_nmos w=16u l=0.52u ng=2 as=5.44p ad=3.04p ps=33.36u pd=22.76u                             ; matched to xd1
+xd4 gpp db vdd vdd sg13_lv_pmos w=4u l=1.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                                ; matched to xd2
 
 * n switch drivers, between vss and vcn
-xd5 gnp db vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                 ; weak pull-down
-xd6 gnp db vcn vcn sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                                  ; fast rise, n pair crosses high
-xd7 gnn d vss vss sg13_lv_nmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                  ; weak pull-down
-xd8 gnn d vcn vcn sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                                   ; fast rise, n pair crosses high
+xd5 gnp db vss vss sg13_lv_nmos w=2u l=1.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                                ; weak pull-down, 0.5/0.3 um at four times w and l, for the matching of the edges
+xd6 gnp db vcn vcn sg13_lv_pmos w=24u l=0.39u ng=2 as=8.16p ad=4.56p ps=48.68u pd=24.76u                            ; fast rise, n pair crosses high, 18 times the area of 4/0.13 um: its vsg is only vcn, so its vth set the edge at 7 ps/mV
+xd7 gnn d vss vss sg13_lv_nmos w=2u l=1.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                                 ; matched to xd5
+xd8 gnn d vcn vcn sg13_lv_pmos w=24u l=0.39u ng=2 as=8.16p ad=4.56p ps=48.68u pd=24.76u                             ; matched to xd6
 
 * vcmo
 xm1 pm pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; 10 uA, p unit

@@ -170,6 +170,61 @@ def test_swing_refuses_a_sweep_that_never_halves_the_gain_or_an_inverted_gain():
         characterise.swing_limit(out, -vg)
 
 
+def one_pole(frequency, gain_db, pole_hz):
+    return 10 ** (gain_db / 20) / (1 + 1j * frequency / pole_hz)
+
+
+def write_complex(path, frequency, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [frequency, vector.real, vector.imag]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def write_loop_record(folder, gain1, gain2):
+    """A loop deck's files for two one-pole op-amps, an integrator2 of 105 ns with a 39.8 ns zero, and two swings."""
+    frequency = np.logspace(3, 8, 51)
+    s = 2j * math.pi * frequency
+    write_complex(folder / "loop_ac.txt", frequency, gain1(frequency), gain2(frequency),
+                  (1 + s * 39.8e-9) / (s * 105e-9))
+    out1, vg1 = sweep(0.45, 0.6)
+    out2, vg2 = sweep(0.5, 0.35)
+    np.savetxt(folder / "loop_swing.txt", np.column_stack([vg1, out1, vg1, vg1, vg2, out2, vg2, vg2]))
+
+
+def test_loop_figures_of_two_one_pole_op_amps(tmp_path):
+    # 50 dB with its pole at 100 kHz is 31.6 MHz of gbw; 40 dB at 1 MHz is 100 MHz
+    write_loop_record(tmp_path, lambda f: one_pole(f, 50, 1e5), lambda f: one_pole(f, 40, 1e6))
+    values = characterise.loop_figures(tmp_path)
+    assert values["opamp1_gain_db"] == pytest.approx(50 - 10 * math.log10(1.01), abs=1e-6)
+    assert values["opamp1_gbw_mhz"] == pytest.approx(31.62, rel=2e-3)
+    assert values["opamp2_gain_db"] == pytest.approx(40 - 10 * math.log10(1.0001), abs=1e-6)
+    assert values["opamp2_gbw_mhz"] == pytest.approx(99.5, rel=2e-3)
+    assert values["int2_tau_ratio"] == pytest.approx(1.05, rel=1e-6)
+    assert values["int2_zero_ratio"] == pytest.approx(39.8 / 41, rel=1e-6)
+    assert values["int1_swing_v"] == pytest.approx(0.45, abs=0.005)
+    assert values["int2_swing_v"] == pytest.approx(0.35, abs=0.005)
+
+
+def test_loop_figures_keep_each_op_amp_to_its_own_columns(tmp_path):
+    write_loop_record(tmp_path, lambda f: one_pole(f, 40, 1e6), lambda f: one_pole(f, 50, 1e5))
+    values = characterise.loop_figures(tmp_path)
+    assert values["opamp1_gbw_mhz"] == pytest.approx(99.5, rel=2e-3)
+    assert values["opamp2_gbw_mhz"] == pytest.approx(31.62, rel=2e-3)
+
+
+def test_loop_figures_refuse_a_record_without_its_swing_or_off_the_grid(tmp_path):
+    write_loop_record(tmp_path, lambda f: one_pole(f, 50, 1e5), lambda f: one_pole(f, 40, 1e6))
+    (tmp_path / "loop_swing.txt").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        characterise.loop_figures(tmp_path)
+    frequency = np.logspace(3.05, 8.05, 51)
+    write_complex(tmp_path / "loop_ac.txt", frequency, one_pole(frequency, 50, 1e5), one_pole(frequency, 40, 1e6),
+                  1 / (2j * math.pi * frequency * 1e-7))
+    with pytest.raises(MeasureError, match="no point"):
+        characterise.loop_figures(tmp_path)
+
+
 def test_ac_entry_must_lie_on_the_grid():
     frequency = np.array([1e4, 3.16e4, 1e5])
     assert characterise.at_frequency(frequency, np.array([1, 2, 3]), 1e4) == 1

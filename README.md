@@ -46,6 +46,10 @@ doc/design_notes.rst).
 
 ## Results
 
+The model rows of the table below predate the model bench's own mismatch
+seeds and the signed edge skew; signoff/pending gives the figures of the
+current model bench, and CI prints them.
+
 The figures below come from one run of .ci/run on a clean clone of 4f543c1
 (`signoff run` on each configuration in signoff/), with integrator1 and the
 quantizer simulated from their extracted layouts and the other blocks from
@@ -146,7 +150,7 @@ common mode (vg_cm).
 | Bench | Kind | Prints | Rows |
 |---|---|---|---|
 | modulator | command (benches/modulator.py around benches/modulator.sp, then the model from the same start) | density, density_int1_corrected, idd_ma, model_density, density_error | convert_typical, convert_corners, supply_current, model_agreement |
-| model | command (benches/model.py: benches/characterise.py, then the model in Icarus with the logic) | sndr_db, count_zero, count_span | sndr, sndr_stretch, testmode_zero, testmode_span |
+| model | command (benches/model.py: benches/characterise.py and 20 fixed mismatch seeds of op-amp 1's offset, the gain Idac Rin/vref and the signed edge skew at the corner, then the model in Icarus with the logic, eight frames a case, each frame's count checked against its bits) | offset, gain and skew mean and sigma, sndr_db, count_zero, count_span | sndr, sndr_stretch, testmode_zero, testmode_span |
 | logic | command (benches/logic.py, Icarus), no corners | failures, unknown_outputs | logic_bench, logic_reset |
 | flow | command (flow/flow.py, stock OpenROAD flow, OpenSTA at the slow and fast Liberty with a 5% derate), no corners | violations, setup_slack_ns, hold_slack_ns | flow_violations, flow_setup_slack, flow_hold_slack |
 | characterise | command, the model's block parameters (doc/characterise.rst) | 20 parameters | none (read by the model and modulator benches) |
@@ -166,8 +170,10 @@ The whole CI run prints its time at its end. doc/modulator_tt.png is the bitstre
 run of the modulator bench in the CI run of 4f543c1.
 
 Other records, outside CI: `make mismatch` (doc/mismatch.rst, 100 fixed seeds
-at tt and slow_hot of op-amp 1's offset, the DAC gain Idac Rin/vref, the P and
-N cell difference and the DAC edge skew), and `make crossings`, which runs each
+at the four corners of op-amp 1's offset, the DAC gain Idac Rin/vref and the
+signed DAC edge skew, beside the model bench's 20 seeds; the page in the tree is
+still the earlier record of tt and slow_hot, and the new target has not run
+yet), and `make crossings`, which runs each
 block's shortest bench at the three crossings of the specification's ranges
 (benches/crossings.toml) and writes doc/crossings.rst, which names its run.
 
@@ -183,7 +189,7 @@ copy and whose row must then fail:
 | Fault | Slip | Caught by |
 |---|---|---|
 | opamp2_miller_crossed | op-amp 2's Miller capacitors crossed | opamp2_pm |
-| k0_copy_narrow | the k0 current copy drawn 40 um wide instead of 400 um | the model's sndr (57.1 dB at tt) |
+| k0_copy_narrow | the k0 current copy drawn 40 um wide instead of 400 um | the model's sndr at tt alone, a command fault so that the seeds run once (57.38 dB in `signoff sim signoff/ormct2.toml model --corner tt` on a patched copy) |
 | input_pair_drains_crossed | op-amp 1's input pair drains crossed in the layout | LVS of integrator1 |
 | logic_lsb_first | the count shifted out LSB first | logic_bench |
 | dac_startup_leg_missing | the dac's start-up leg left out | the dac_startup bench at slow_cold |
