@@ -1,5 +1,8 @@
 """Block figures of ormct2 at one corner, for its real-number model and datasheet."""
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -103,7 +106,9 @@ def simulate(deck, outputs=()):
     deck = Path(deck)
     for name in outputs:
         (deck.parent / name).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+    # ngspice block-buffers stdout into the pipe that it shares with its unbuffered stderr, so a note
+    # could land inside a printed figure (the modulator bench's loop deck once lost vg2_cm so)
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=deck.parent,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log = deck.with_suffix(".log")
     log.write_text(done.stdout)
@@ -629,6 +634,38 @@ def characterise(folder, header, netlist, log=None):
     if missing:
         raise MeasureError(f"no figure for {', '.join(missing)}")
     return {key: values[key] if isinstance(values[key], int) else float(values[key]) for key in KEYS}
+
+
+def shared(folder, header, netlist, log=print):
+    """characterise(), run once for the model and modulator benches of one signoff call at a corner.
+
+    Both benches need the same block figures, from the same header and netlist. The first to arrive
+    characterises in its own folder and leaves the figures in the spec folder that the runs of one
+    signoff call share (and that signoff empties at each call), keyed by a hash of the header, the
+    netlist and the decks and scripts that make the figures; the other waits for it and reads them.
+    """
+    folder = Path(folder)
+    digest = hashlib.sha256()
+    # comment lines are left out: signoff heads each bench's copy of the netlist with the bench's name
+    for path in (Path(header), Path(netlist)):
+        digest.update("\n".join(line for line in path.read_text().split("\n") if not line.startswith("*")).encode() + b"\0")
+    for path in (*sorted(BENCHES.glob("*.sp")), BENCHES / "trim.inc", BENCHES / "characterise.py", BENCHES / "measure.py"):
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    store = Path(os.environ["SIGNOFF_DIR"]).resolve().parents[1] / "characterised"
+    store.mkdir(parents=True, exist_ok=True)
+    record = store / f"{digest.hexdigest()[:16]}.json"
+    with open(record.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if record.is_file():
+            kept = json.loads(record.read_text())
+            log(f"blocks read from the characterisation in {kept['folder']}")
+            return kept["values"]
+        values = characterise(folder, header, netlist, log=log)
+        partial = record.with_suffix(".partial")
+        partial.write_text(json.dumps({"folder": str(folder), "values": values}))
+        partial.replace(record)
+        log(f"blocks characterised in {folder}")
+        return values
 
 
 def check_environment(header, vdd, temperature):

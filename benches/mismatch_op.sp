@@ -40,6 +40,9 @@ xdac d db vref rref dacp dacn vcmo ik0 ibd vdd 0 dac
 
 .nodeset v(vgp)=0.6 v(vgn)=0.6 v(int1p)=0.6 v(int1n)=0.6
 .nodeset v(vcmo)=0.6 v(rref)=0.5 v(vref)=0.5
+* the dac's rails: vcp, a pmos diode about 0.65 V below vdd, and vcn. Without these starts
+* the search at slow_cold ended in a transient operating point with the outputs apart.
+.nodeset v(xdac.vcp)={vdd-0.65} v(xdac.vcn)=0.75
 * Newton from the nodesets never converges here, so the search starts at gmin stepping, which takes
 * half the time to the same point.
 .options noopiter

@@ -193,6 +193,13 @@ def furthest(counts):
     return max(counts, key=lambda value: abs(value - AIM))
 
 
+def sndr_of(folder, values):
+    """The model's SNDR at -6 dBFS over 2**16 clocks."""
+    result = model_run.run(folder, values, model_run.Stimulus(cycles=SNDR_CYCLES, amplitude=SNDR_AMPLITUDE,
+                                                               signal_bin=SIGNAL_BIN, seed=SEED), "sndr")
+    return spectrum.sqnr(2.0 * result.bits - 1, signal_hz=SIGNAL_BIN * model_run.CLOCK_HZ / SNDR_CYCLES).sqnr_db
+
+
 def frames(folder, values, name, **stimulus):
     result = model_run.run(folder, values, model_run.Stimulus(cycles=COUNT_CYCLES, test_start=SETTLE, frames=FRAMES,
                                                               seed=SEED, **stimulus), name)
@@ -227,9 +234,19 @@ def main():
     mismatch_header(header_text, SEEDS[0])
     started = time.monotonic()
 
+    # The k0 fault's command sets MODEL_BENCH_PARTS=sndr: the fault moves the sndr, and the seeds and the
+    # counts would only repeat the run without it. The counts then print no figure, so their rows fail.
+    parts = os.environ.get("MODEL_BENCH_PARTS", "all")
+    if parts not in ("all", "sndr"):
+        raise MeasureError(f"MODEL_BENCH_PARTS is {parts!r}, not all or sndr")
+    if parts == "sndr":
+        print(f"sndr_db = {sndr_of(folder, model_run.parameters(characterise.shared(folder, header, netlist))):.2f}")
+        print(f"model bench (sndr alone) took {time.monotonic() - started:.0f} s")
+        return
+
     pool = ThreadPoolExecutor(WORKERS)
     try:
-        blocks_job = pool.submit(characterise.characterise, folder, header, netlist)
+        blocks_job = pool.submit(characterise.shared, folder, header, netlist)
         seed_jobs = {seed: pool.submit(sample, folder / "mismatch", header_text, netlist, seed, vcm) for seed in SEEDS}
         samples = {seed: job.result() for seed, job in seed_jobs.items()}
         blocks = blocks_job.result()
@@ -252,15 +269,12 @@ def main():
         gains = [1 + share / 100 for share in extremes(0.0, gain[1])]
         zeros = zero_cases(offsets, skews)
         span_list = span_cases(gains, offsets)
-        sndr_job = pool.submit(model_run.run, folder, values,
-                               model_run.Stimulus(cycles=SNDR_CYCLES, amplitude=SNDR_AMPLITUDE, signal_bin=SIGNAL_BIN, seed=SEED), "sndr")
+        sndr_job = pool.submit(sndr_of, folder, values)
         zero_jobs = [pool.submit(frames, folder, values, f"zero_{k}", **case) for k, case in enumerate(zeros)]
         high_jobs = [pool.submit(frames, folder, values, f"high_{k}", dc=SPAN_LEVEL, **case) for k, case in enumerate(span_list)]
         low_jobs = [pool.submit(frames, folder, values, f"low_{k}", dc=-SPAN_LEVEL, **case) for k, case in enumerate(span_list)]
 
-        result = sndr_job.result()
-        sndr = spectrum.sqnr(2.0 * result.bits - 1, signal_hz=SIGNAL_BIN * model_run.CLOCK_HZ / SNDR_CYCLES)
-        print(f"sndr_db = {sndr.sqnr_db:.2f}")
+        print(f"sndr_db = {sndr_job.result():.2f}")
         zero_counts = []
         for case, job in zip(zeros, zero_jobs):
             counts = job.result()

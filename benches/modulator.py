@@ -91,8 +91,8 @@ def main():
         transistors = subprocess.Popen(["stdbuf", "-o0", "-e0", "ngspice", "-b", str(deck)], cwd=folder,
                                        stdout=log, stderr=subprocess.STDOUT)
         try:
-            from characterise import characterise
-            blocks = characterise(folder / "blocks", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+            import characterise
+            blocks = characterise.shared(folder / "blocks", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         except BaseException:
             transistors.kill()
             raise

@@ -41,6 +41,9 @@ rservo_n servo_n vgn 20k
 * servo resistors rule out the first state.
 .nodeset v(vgp)=0.6 v(vgn)=0.6 v(int1p)=0.6 v(int1n)=0.6
 .nodeset v(vcmo)=0.6 v(rref)=0.5 v(vref)=0.5
+* the dac's rails: vcp, a pmos diode about 0.65 V below vdd, and vcn. Without these starts
+* the search at slow_cold ended in a transient operating point with the outputs apart.
+.nodeset v(xdac.vcp)={vdd-0.65} v(xdac.vcn)=0.75
 .options itl1=1000
 
 .noise v(int1p, int1n) vinp dec 20 10 400k 1

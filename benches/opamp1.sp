@@ -60,12 +60,16 @@ iinjn 0 outn dc 0 ac 0
 * ports get a start as well.
 .nodeset v(vgp)=0.6 v(vgn)=0.6 v(outp)=0.6 v(outn)=0.6 v(out2p)=0.6 v(out2n)=0.6
 .nodeset v(vcmo)=0.6 v(rref)=0.5 v(vref)=0.5
+* the dac's rails: vcp, a pmos diode about 0.65 V below vdd, and vcn. Without these starts
+* the search at slow_cold ended in a transient operating point with the outputs apart.
+.nodeset v(xdac.vcp)={vdd-0.65} v(xdac.vcn)=0.75
 
 * rshunt gives the off trim plates a dc path, without it the operating point fails.
 * At slow_cold with the extracted integrator1 the search fails at the default 1 uV node
 * tolerance and falls back to a transient operating point, in which the 1e6 H servo can't
 * settle, so 10 uV is allowed.
-.options rshunt=1e11 itl1=1000 vntol=1e-5
+* The search starts at gmin stepping, as in the psrr bench.
+.options rshunt=1e11 itl1=1000 vntol=1e-5 noopiter
 
 .control
 set num_threads=1

@@ -61,6 +61,9 @@ iinjn 0 outn dc 0 ac 0
 
 * start the dac's reference loop away from its state near zero current
 .nodeset v(vcmo)=0.6 v(rref)=0.5 v(vref)=0.5
+* the dac's rails: vcp, a pmos diode about 0.65 V below vdd, and vcn. Without these starts
+* the search at slow_cold ended in a transient operating point with the outputs apart.
+.nodeset v(xdac.vcp)={vdd-0.65} v(xdac.vcn)=0.75
 
 * rshunt gives the off trim plates a dc path, without it the operating point fails.
 * At slow_cold the search fails at the default 1 uV node tolerance and falls back to a

@@ -40,7 +40,12 @@ rservo_n servo_n vgn 20k
 * servo resistors rule out the first state.
 .nodeset v(vgp)=0.6 v(vgn)=0.6 v(int1p)=0.6 v(int1n)=0.6
 .nodeset v(vcmo)=0.6 v(rref)=0.5 v(vref)=0.5
-.options itl1=1000
+* the dac's rails: vcp, a pmos diode about 0.65 V below vdd, and vcn. Without these starts
+* the search at slow_cold ended in a transient operating point with the outputs apart.
+.nodeset v(xdac.vcp)={vdd-0.65} v(xdac.vcn)=0.75
+* Newton from the nodesets alone took 1000 iterations to fail before gmin stepping found the point,
+* so the search starts at gmin stepping: 10.3 s against 17.6 s a sample at tt, same psrr to 1e-4 dB.
+.options itl1=1000 noopiter
 
 .csparam vdd_value = {vdd}
 .csparam vcm_value = {vcm}

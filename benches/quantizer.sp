@@ -70,14 +70,17 @@ set gain_list = ( )
 set net_list = ( )
 set state_list = ( )
 
-* k0 moves by about 2% with the ripple phase and a little with the step, so each phase first
+* k0 moves by about 2% with the ripple phase and a little with the step, so the first phase
 * runs to 101 ns to measure k0 and the gain, then once in full with steps placed from them to
-* measure k0 again, and the third, measured run places its steps from the second
+* measure k0 again, and the third, measured run places its steps from the second. Each later
+* phase skips the short run: its second run places its steps from the phase before, which is
+* nearer its k0 (0.7 mV at tt) than the short run's 10 mV steps.
 set place_a = 0.010
 set place_b = -0.010
+set passes = ( 1 2 3 )
 foreach angle 0 90 180 270
   alterparam phase = $angle
-  foreach pass 1 2 3
+  foreach pass $passes
     set length = 157n
     if $pass = 1
       set length = 101n
@@ -153,6 +156,7 @@ foreach angle 0 90 180 270
     set place_a = $&next_a
     set place_b = $&next_b
   end
+  set passes = ( 2 3 )
 end
 
 * one fresh plot per list, so none is written against another scale

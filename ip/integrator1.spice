@@ -99,19 +99,19 @@ xmb ibias ibias vss vss sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=2.72p ps=17.36u
 xmt tail ibias vss vss sg13_lv_nmos w=128u l=2u ng=16 as=24.48p ad=21.76p ps=78.12u pd=69.44u                          ; 80 ua tail, 8 units, same l as the unit for an exact ratio
 
 * input pair
-* each side as two units of four fingers, drawn in the order a b b a
-xm1a xp inp tail vss sg13_lv_nmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u                               ; weak inversion, wl 64 um2 a side gives 1.5 mv of 3-sigma offset, l 1u for gain
-xm1b xp inp tail vss sg13_lv_nmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u
-xm2a xn inn tail vss sg13_lv_nmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u
-xm2b xn inn tail vss sg13_lv_nmos w=32u l=1u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u
-xm3 xp cmg vdd vdd sg13_lv_pmos w=26u l=1u ng=2 as=8.84p ad=4.42p ps=27.36u pd=13.68u                                  ; 40 ua, l 1u and w/l 26 keep gm under half of xm1 with vsg near 0.64 v at slow_hot
-xm4 xn cmg vdd vdd sg13_lv_pmos w=26u l=1u ng=2 as=8.84p ad=4.42p ps=27.36u pd=13.68u
+* each side as two units of eight fingers, drawn in the order a b b a
+xm1a xp inp tail vss sg13_lv_nmos w=80u l=2u ng=8 as=17p ad=13.6p ps=53.4u pd=42.72u                               ; weak inversion, wl 320 um2 a side for 0.34 mv of offset sigma
+xm1b xp inp tail vss sg13_lv_nmos w=80u l=2u ng=8 as=17p ad=13.6p ps=53.4u pd=42.72u
+xm2a xn inn tail vss sg13_lv_nmos w=80u l=2u ng=8 as=17p ad=13.6p ps=53.4u pd=42.72u
+xm2b xn inn tail vss sg13_lv_nmos w=80u l=2u ng=8 as=17p ad=13.6p ps=53.4u pd=42.72u
+xm3 xp cmg vdd vdd sg13_lv_pmos w=26u l=1.25u ng=2 as=8.84p ad=4.42p ps=27.36u pd=13.68u                                  ; 40 ua, l 1.25u for 0.3 mv of offset sigma; a longer l lowers the pole at cmg and cmfb_pm with it
+xm4 xn cmg vdd vdd sg13_lv_pmos w=26u l=1.25u ng=2 as=8.84p ad=4.42p ps=27.36u pd=13.68u
 
 * output stage
-xm5 outp xp vdd vdd sg13_lv_pmos w=144u l=0.25u ng=24 as=26.52p ad=24.48p ps=86.84u pd=80.16u                          ; wide so that vsg stays near 0.48 v at slow_hot, which leaves xm1 0.25 v of vds
-xm6 outn xn vdd vdd sg13_lv_pmos w=144u l=0.25u ng=24 as=26.52p ad=24.48p ps=86.84u pd=80.16u
-xm7 outp ibias vss vss sg13_lv_nmos w=360u l=1.5u ng=36 as=64.6p ad=61.2p ps=202.92u pd=192.24u                        ; about 350 ua at tt, gm of xm5 sets the second pole
-xm8 outn ibias vss vss sg13_lv_nmos w=360u l=1.5u ng=36 as=64.6p ad=61.2p ps=202.92u pd=192.24u
+xm5 outp xp vdd vdd sg13_lv_pmos w=192u l=0.25u ng=32 as=34.68p ad=32.64p ps=113.56u pd=106.88u                          ; 1.33 times the gm of the first cut, for the second pole that the larger pair pulls down; vsg near 0.48 v at slow_hot
+xm6 outn xn vdd vdd sg13_lv_pmos w=192u l=0.25u ng=32 as=34.68p ad=32.64p ps=113.56u pd=106.88u
+xm7 outp ibias vss vss sg13_lv_nmos w=480u l=1.5u ng=48 as=85p ad=81.6p ps=267u pd=256.32u                        ; about 470 ua at tt, 1.33 times the first cut with xm5
+xm8 outn ibias vss vss sg13_lv_nmos w=480u l=1.5u ng=48 as=85p ad=81.6p ps=267u pd=256.32u
 
 * miller compensation
 xrzp xp zp vss rppd w=1u l=3.0u b=0                                                                                    ; about 860 ohm, the best phase margin of 2 to 5 um over the corners
@@ -143,7 +143,7 @@ xcsn outn cm cap_cmim w=8u l=8u
 xme tailc ibias vss vss sg13_lv_nmos w=128u l=2u ng=16 as=24.48p ad=21.76p ps=78.12u pd=69.44u                         ; 80 ua, 8 units, two times the xm11 current
 xm9 cmc cm tailc vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u                              ; error pair at the w/l per ampere of xm1, so tailc sits near tail and xme copies the unit as xmt does
 xm10 dump vcmo tailc vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u
-xm11 cmc cmc vdd vdd sg13_lv_pmos w=26u l=1u ng=2 as=8.84p ad=4.42p ps=27.36u pd=13.68u                                ; 40 ua diode, a copy of xm3, keeps the pole at cmg near 2.5 times the common-mode crossover
+xm11 cmc cmc vdd vdd sg13_lv_pmos w=26u l=1.25u ng=2 as=8.84p ad=4.42p ps=27.36u pd=13.68u                                ; 40 ua diode, a copy of xm3, keeps the pole at cmg above the common-mode crossover
 xrlink cmc cmg vss rppd w=4u l=0.5u b=0                                                                                ; about 50 ohm, the common-mode loop bench breaks the loop here
-xm12 dump dump vdd vdd sg13_lv_pmos w=26u l=1u ng=2 as=8.84p ad=4.42p ps=27.36u pd=13.68u
+xm12 dump dump vdd vdd sg13_lv_pmos w=26u l=1.25u ng=2 as=8.84p ad=4.42p ps=27.36u pd=13.68u
 .ends integrator1_opamp

@@ -216,23 +216,23 @@ row_bias = [("xmt", 128, 2, 16, "a.tail", "ibias", "vss"),
 
 # input pair as two units a side in the order a b b a, the error pair on either side of it
 row_n = [
-    ("xm7", 360, 1.5, 36, "outp", "ibias", "vss"),
+    ("xm7", 480, 1.5, 48, "outp", "ibias", "vss"),
     ("xm9", 32, 0.5, 4, "a.cmc", "a.cm", "a.tailc"),
-    ("xm1a", 32, 1, 4, "a.xp", "vgp", "a.tail"),
-    ("xm2a", 32, 1, 4, "a.xn", "vgn", "a.tail"),
-    ("xm2b", 32, 1, 4, "a.xn", "vgn", "a.tail"),
-    ("xm1b", 32, 1, 4, "a.xp", "vgp", "a.tail"),
+    ("xm1a", 80, 2, 8, "a.xp", "vgp", "a.tail"),
+    ("xm2a", 80, 2, 8, "a.xn", "vgn", "a.tail"),
+    ("xm2b", 80, 2, 8, "a.xn", "vgn", "a.tail"),
+    ("xm1b", 80, 2, 8, "a.xp", "vgp", "a.tail"),
     ("xm10", 32, 0.5, 4, "a.dump", "vcmo", "a.tailc"),
-    ("xm8", 360, 1.5, 36, "outn", "ibias", "vss"),
+    ("xm8", 480, 1.5, 48, "outn", "ibias", "vss"),
 ]
 
-row_p = ([("xm5", 144, 0.25, 24, "outp", "a.xp", "vdd"),
-          ("xm3", 26, 1, 2, "a.xp", "a.cmg", "vdd"),
-          ("xm11", 26, 1, 2, "a.cmc", "a.cmc", "vdd")]
+row_p = ([("xm5", 192, 0.25, 32, "outp", "a.xp", "vdd"),
+          ("xm3", 26, 1.25, 2, "a.xp", "a.cmg", "vdd"),
+          ("xm11", 26, 1.25, 2, "a.cmc", "a.cmc", "vdd")]
          + inverters_p
-         + [("xm12", 26, 1, 2, "a.dump", "a.dump", "vdd"),
-            ("xm4", 26, 1, 2, "a.xn", "a.cmg", "vdd"),
-            ("xm6", 144, 0.25, 24, "outn", "a.xn", "vdd")])
+         + [("xm12", 26, 1.25, 2, "a.dump", "a.dump", "vdd"),
+            ("xm4", 26, 1.25, 2, "a.xn", "a.cmg", "vdd"),
+            ("xm6", 192, 0.25, 32, "outn", "a.xn", "vdd")])
 
 
 # resistor array

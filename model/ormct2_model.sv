@@ -25,7 +25,7 @@ module ormct2_model #(
   parameter real    DacNoiseUvrms  = 0.0,
   parameter integer Seed           = 1,
   // longest closed-form step
-  parameter real    StepNs         = 2.5
+  parameter real    StepNs         = 12.5
 ) (
   input  logic clk,
   input  real  vin,
