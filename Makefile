@@ -46,8 +46,8 @@ modulator: $(VENV)/ready layout
 
 # 100 fixed seeds at every corner of the figures behind the test counts, beside the model bench's own 20
 MISMATCH_CORNERS := tt,slow_cold,slow_hot,fast_hot
-MISMATCH_RUN := $(SIGNOFF) sim benches/mismatch.toml mismatch_op skew --corner $(MISMATCH_CORNERS) --samples 100 -j 2 --out build/mismatch
-MISMATCH_MODEL_RUN := $(SIGNOFF) sim $(CONFIG) model --corner $(MISMATCH_CORNERS) -j 1 --out build/mismatch_model
+MISMATCH_RUN := $(SIGNOFF) sim benches/mismatch.toml mismatch_op skew --corner $(MISMATCH_CORNERS) --samples 100 -j 4 --out build/mismatch
+MISMATCH_MODEL_RUN := $(SIGNOFF) sim $(CONFIG) model --corner $(MISMATCH_CORNERS) -j 2 --out build/mismatch_model
 
 # the model run exits 1 while a row is missed, so it is judged by the figures that the summary reads
 mismatch: $(VENV)/ready
