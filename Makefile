@@ -50,7 +50,7 @@ MISMATCH_RUN := $(SIGNOFF) sim benches/mismatch.toml mismatch_op skew --corner $
 MISMATCH_MODEL_RUN := $(SIGNOFF) sim $(CONFIG) model --corner $(MISMATCH_CORNERS) -j 2 --out build/mismatch_model
 
 # the model run exits 1 while a row is missed, so it is judged by the figures that the summary reads
-mismatch: $(VENV)/ready
+mismatch: $(VENV)/ready layout
 	$(WITH_VENV) $(MISMATCH_RUN)
 	-$(WITH_VENV) $(MISMATCH_MODEL_RUN)
 	$(PYTHON) benches/mismatch_summary.py build/mismatch/spec/values.csv 100 "$(MISMATCH_RUN)" \

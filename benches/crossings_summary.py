@@ -85,7 +85,8 @@ def read_status(path):
 
 
 def read_pending(path):
-    """{row: reason} for the NAME:spec:ROW lines of a pending list."""
+    """{row: reason} for the NAME:spec:ROW lines of a pending list, and for the project's own
+    crossing_ROW lines, which hold a row missed at a crossing but met at the four corners."""
     path = Path(path)
     if not path.is_file():
         raise SummaryError(f"{path} is missing")
@@ -95,6 +96,8 @@ def read_pending(path):
         parts = key.split(":")
         if len(parts) == 3 and parts[1] == "spec":
             pending[parts[2]] = reason.strip()
+        elif len(parts) == 1 and key.startswith("crossing_"):
+            pending[key[len("crossing_"):]] = reason.strip()
     return pending
 
 
@@ -142,7 +145,8 @@ def page(config, entries, pending, command, revision):
                          [[name, f"``{figure}``", *cells, limit, result] for name, figure, cells, limit, _, _, result in entries])
     misses = []
     for name, _, _, limit, worst, where, result in entries:
-        if result == "met":
+        # a stretch row, or one on the schematic, reads "met on the schematic (stretch)" and the like
+        if result == "met" or result.startswith("met "):
             continue
         reason = pending.get(name, "").rstrip(".")
         cause = f' The pending list gives its cause as "{reason}".' if reason else " The pending list gives no cause for it."

@@ -29,6 +29,10 @@ xwire_db db 0 cparasitic c=10f
 * tstep sets the 50 ps grid of the written record; the largest step is given on its own because
 * tstep alone would also cap it at 50 ps (design notes, modulator bench)
 .tran 0.05n 5.02u 0 0.25n
+* reltol 1e-3 over the 1e-4 of every other deck: 2.3 times fewer steps, with density, idd and
+* density_error unchanged at tt; the trajectory leaves the 1e-4 run's by 2.9 mV of int1 within ten
+* cycles and its bits part from cycle 43 (design notes, modulator bench)
+.options reltol=1e-3
 
 .control
 set num_threads=1

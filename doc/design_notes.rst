@@ -506,9 +506,10 @@ out of reach after three.
        0.38 mV of it over the first 130, and density (0.650), idd
        (1.591 mA) and density_error (0.00625) are unchanged. The runs at
        0.5 and 1 ns took the same steps (the error sets them) and equal
-       the 0.25 ns run bit for bit. Not adopted: reltol 1e-3 (2.5 times
+       the 0.25 ns run bit for bit. Not adopted then: reltol 1e-3 (2.5 times
        faster, but int1 2.8 mV off within 30 cycles and the bits apart
-       from cycle 32), KLU (same trajectory, no faster), and the
+       from cycle 32; taken up later for CI's CPU budget, see the row
+       below), KLU (same trajectory, no faster), and the
        trapezoidal method (15% fewer steps, but gear is what keeps the
        kit's devices clear of 'timestep too small').
    * - dac
@@ -553,7 +554,86 @@ out of reach after three.
      - A revision with the pair at 80/2 um, loads at 1.25 um length and a
        second stage of 1.33 times the gm gave a sigma of 0.47 to 0.52 mV
        over 20 seeds at the four corners, and met every op-amp 1 row on its
-       extraction (DRC and LVS clean), but psrr at slow_hot read 46.18 dB
-       and cmfb_pm 48.7 deg. Not in the netlist yet. Loads at 2 um length
-       had taken cmfb_pm to 23 to 37 deg, and a fixed load part, a
-       filtered load part and a degenerated error pair all failed.
+       extraction (DRC and LVS clean), with psrr at slow_hot 46.18 dB and
+       cmfb_pm 48.7 deg. Loads at 2 um length had taken cmfb_pm to 23 to
+       37 deg, and a fixed load part, a filtered load part and a
+       degenerated error pair all failed. The revision is the netlist from
+       f6e30e9 on: its runs there read opamp1_gain 49.3 to 54.6 dB,
+       opamp1_gbw 118.7 to 200.5 MHz and opamp1_pm 58.6 to 68.7 deg over
+       the four corners (``signoff sim signoff/ormct2.toml opamp1``), psrr
+       46.32 dB at slow_hot (worst of 20), an offset sigma of 0.40 mV at tt
+       in the model bench, and ``signoff run signoff/integrator1.toml``
+       passed with the layout fault caught.
+   * - dac
+     - With the matched drivers, the opamp1 bench at slow_cold printed no
+       gain (outputs 933 mV apart) and the model and modulator benches
+       stopped on "source stepping failed" and a transient operating point
+       (CI run of da258e5).
+     - The drivers do not move the operating point (vcp 0.426 V, vcn
+       0.747 V with either size), but the larger gates changed the search's
+       path, and the transient operating point could not settle the
+       benches' 1e6 H servos.
+     - The benches that hold the dac start vcp at vdd - 0.65 V and vcn at
+       0.75 V by .nodeset. On f6e30e9 the opamp1 bench and the model bench
+       find the point at slow_cold (count_zero 2042 there, edge skew sigma
+       7.8 ps, from ``signoff sim signoff/ormct2.toml model --corner
+       slow_cold`` with the earlier op-amp 1).
+   * - psrr bench
+     - 17.6 s a seed at tt, 424 s of CPU for the 20 seeds.
+     - Newton from the nodesets ran its 1000 iterations (itl1) and failed
+       before each gmin stepping, four times a seed.
+     - noopiter: the search starts at gmin stepping. 10.3 s a seed, the
+       same psrr to 1e-4 dB; the op-amp 1 deck does the same.
+   * - modulator bench
+     - The modulator bench and the model bench each characterised the
+       blocks at every corner, about 250 s of CPU twice; and a run of the
+       modulator bench lost vg2_cm of the loop deck.
+     - Two benches, one circuit and header; and ngspice's stdout,
+       block-buffered into the pipe shared with stderr, took a note into the
+       middle of the printed line.
+     - The first of the two to arrive characterises, keyed by a hash of the
+       header, the netlist without its comment lines and the decks and
+       scripts; the other waits on a lock and reads the figures. ngspice
+       runs under stdbuf -oL in every characterisation deck.
+   * - model
+     - Two of the three model runs' CPU went into steps of 2.5 ns.
+     - Between dac edges each section's input is held or moves in a line,
+       which the closed form integrates exactly at any step.
+     - Steps of 12.5 ns at most. With the slow_cold blocks of the run
+       above, the sndr read 62.06, 61.54 and 62.08 dB at 2.5, 5 and
+       12.5 ns (the spread of one loop's quantisation noise over 2^16
+       clocks), the counts the same within one, and a count run took 5.0 s
+       against 11.4 s.
+   * - modulator bench
+     - One modulator transient took 1137 s at tt beside the other runs,
+       and the four corners about 4500 s of CI's CPU, over the whole
+       budget of 5000 s with the rest.
+     - reltol 1e-4, which every deck takes from the configuration, sets
+       both the Newton tolerance and the truncation-error tolerance of
+       each step.
+     - The deck sets reltol 1e-3 for itself. On f6e30e9's netlist at tt
+       (same header and netlist, plain ngspice beside the others) the
+       run took 494 s against 1137 s, with density 0.64375, idd 1.826 mA
+       and a model density_error of 0.00625 as at 1e-4. Its int1 stays
+       within 2.9 mV of the 1e-4 run for ten cycles, 3.6 mV for thirty,
+       the bits part from cycle 43, and int1's peak over the 200 cycles
+       reads 0.430 V against 0.374 V, a peak of another trajectory. A
+       run at reltol 1e-5 found another start from the same .ic (int1 at
+       1.2 V in the first cycle) and gives no reference.
+   * - integrator1
+     - make crossings at 6b02bf5 read op-amp 1's cmfb_pm at 44.92 deg at
+       cold_fast_passives against at least 45 (49.7 deg there with the
+       earlier op-amp 1).
+     - The revision's loads at 1.25 um length lower the pole at cmg, and
+       its second stage of 1.33 times the gm, inside the common-mode loop,
+       raises the loop's crossover.
+     - Open: the four corners meet the row, and the loop's compensation is
+       not yet revised for the crossing (pending).
+   * - quantizer bench
+     - About 260 s a corner, twelve transients.
+     - Each ripple phase ran its own short placing run.
+     - The later phases place their second run from the phase before
+       (k0 moves 0.7 mV between phases at tt, nearer than the short run's
+       10 mV steps). 146 s a corner, delay_ns 0.813 ns at tt as before
+       (``signoff sim signoff/ormct2.toml quantizer`` at the four corners
+       of f6e30e9).

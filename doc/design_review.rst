@@ -292,8 +292,12 @@ builds; until then they stand in signoff/pending.
      - misses testmode_zero
      - The skew is printed with its sign and applied at its mean plus and
        minus 3 sigma. The drivers are sized for matching, the fast halves
-       of the n switch drivers most, because their vsg is only vcn.
-     - model bench (count_zero), dac_edge bench (edge_skew_ps signed).
+       of the n switch drivers most, because their vsg is only vcn; the
+       benches that hold the dac give its rails a starting point, without
+       which slow_cold found no operating point with those drivers.
+     - model bench (count_zero), dac_edge bench (edge_skew_ps signed). The
+       skew's 3 sigma still reads above 20 ps at slow_cold and slow_hot
+       (pending, dac_edge_skew).
    * - 28
      - The gain sigma of 0.17% takes the span 10.6 counts at 3 sigma.
      - misses testmode_span
@@ -367,8 +371,9 @@ builds; until then they stand in signoff/pending.
      - the corners are not closed
      - make crossings again on the current netlists, with psrr and
        dac_startup added.
-     - make crossings, which now runs both. Not run again on these
-       netlists yet (pending, crossings).
+     - make crossings, which now runs both (doc/crossings.rst, at
+       6b02bf5). cmfb_pm reads 44.92 deg at cold_fast_passives (pending,
+       crossing_cmfb_pm).
    * - 39
      - A noise test at rel = 0.3 passed a factor of 2 in power, the Icarus
        tests skipped without iverilog, and the loop figures had no
@@ -382,8 +387,13 @@ builds; until then they stand in signoff/pending.
      - misses the 30-minute aim
      - Largest step chosen by measurement, the mismatch runs fitted in.
        The step turned out to be set by the truncation error, so the
-       0.25 ns cap saves about a quarter of the run, not more.
-     - the design notes (modulator bench), CI's printed wall and CPU time.
+       0.25 ns cap saves about a quarter of the run, not more. The
+       modulator deck runs at reltol 1e-3, the model and modulator benches
+       share one characterisation a corner, the psrr and op-amp 1 searches
+       start at gmin stepping, and the quantizer bench runs nine
+       transients, not twelve.
+     - the design notes (modulator bench, psrr bench, quantizer bench),
+       CI's printed wall and CPU time.
    * - 41
      - The rescaled span budget does not close (unit sigma falls by the
        square root of 2, the span takes two windows' end states).
@@ -399,16 +409,16 @@ builds; until then they stand in signoff/pending.
      - C1 at 5 pF with a doubled pair takes op-amp 1 to about 47 to 50 deg.
      - misses opamp1_pm
      - The rescaling is dropped. The larger pair comes with a second stage
-       of 1.33 times the gm. That revision is drawn and met every op-amp 1
-       row on its extraction, but left psrr at slow_hot 0.18 dB above its
-       limit, so it is not in this netlist yet (design notes, integrator1).
+       of 1.33 times the gm, drawn, in the netlist from f6e30e9 on, and
+       meeting every op-amp 1 row on its extraction (design notes,
+       integrator1).
      - opamp1 bench on the extracted integrator1.
    * - 44
      - Twenty seeds of the three figures cost about 500 s a corner, and the
        k0 fault repeated them at four corners.
      - misses the 30-minute aim
      - One operating-point deck a seed, a short skew transient, workers,
-       and the k0 fault at one corner.
+       and the k0 fault at one corner with the sndr alone.
      - model bench run times, the k0 fault's command.
    * - 45
      - Twenty seeds pin sigma only to about plus or minus 20%.

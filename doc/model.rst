@@ -8,7 +8,9 @@ for the analog loop in the records that a transistor run cannot reach: the
 SNDR over 2^16 clocks, the SNDR against input level, and the test counts
 through the test-mode logic of rtl/. Its parameters come from block
 simulations at the same corner (benches/characterise.py, see the
-characterisation page), never from a cache.
+characterisation page) in the same signoff call: the model and modulator
+benches of one call share one characterisation a corner, keyed by a hash of
+the header, the netlist and the decks, and no call reads one from another.
 
 Equations
 ---------
@@ -50,12 +52,13 @@ Voltages are differential and referred to the input, where full scale is
        noise rides on the steered current.
      - noise and the dac's share, seed
 
-Each clock period is cut at the dac's ramp into steps of 2.5 ns at most, and
+Each clock period is cut at the dac's ramp into steps of 12.5 ns at most, and
 each step is integrated in closed form: every section is first order,
 y' = (G x - y)/tau, and is solved exactly for an input that moves in a straight
 line across the step. The input is held for each clock period from its value
 at the sampling edge, which leaves tones in the 400 kHz band unchanged but for
-a half-period delay. 2^16 clocks take about 15 s.
+a half-period delay. 2^16 clocks take about 9 s (23 s at 2.5 ns steps, the
+same SNDR within the spread of the loop's quantisation noise; design notes, model).
 
 Runs
 ----

@@ -179,3 +179,17 @@ def test_missing_file_fails(project, name):
 def test_missing_pending_list_fails(project):
     with pytest.raises(SummaryError):
         read_pending(project / "absent")
+
+
+def test_pending_reads_own_crossing_rows(project):
+    (project / "pending").write_text(PENDING + "crossing_gain   misses at one crossing only\ncrossings   another own line\n")
+    assert read_pending(project / "pending")["gain"] == "misses at one crossing only"
+    assert "s" not in read_pending(project / "pending")
+
+
+def test_met_with_a_qualifier_is_no_miss(project):
+    config, entries = summary(project)
+    qualified = [entry[:-1] + ("met on the schematic (stretch)",) if entry[0] == "gain" else entry for entry in entries]
+    text = page(config, qualified, read_pending(project / "pending"), "signoff sim x", "abc1234")
+    assert "gain reads" not in text and "gain is" not in text
+    assert "delay reads" in text
