@@ -371,3 +371,37 @@ def test_noise_refuses_silent_poly_resistors():
     text, total = listing(1e-6, 60e-6, 80e-6, 30e-6)
     with pytest.raises(MeasureError, match="poly"):
         characterise.noise_figures(f"vn_uvrms = {total * 1e6:.9e}\n", text)
+
+
+# one characterisation for the benches of one signoff call
+
+def shared_case(tmp_path, monkeypatch, bench, netlist_text):
+    spec = tmp_path / "spec"
+    folder = spec / bench / "tt"
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.2\n.param vref=0.5\n.param vcm=0.6\n")
+    netlist.write_text(f"* The cells of bench {bench}\n{netlist_text}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return folder, header, netlist
+
+
+def test_shared_characterisation_runs_once_for_one_circuit(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(characterise, "characterise", lambda folder, header, netlist, log=None: runs.append(folder) or {"k0_mv": 1.0 + len(runs)})
+    first = characterise.shared(*shared_case(tmp_path, monkeypatch, "modulator", "r1 a b 1k\n"), log=lambda line: None)
+    second = characterise.shared(*shared_case(tmp_path, monkeypatch, "model", "r1 a b 1k\n"), log=lambda line: None)
+    assert first == second == {"k0_mv": 2.0}
+    assert len(runs) == 1
+    # another circuit is characterised again
+    third = characterise.shared(*shared_case(tmp_path, monkeypatch, "model", "r1 a b 2k\n"), log=lambda line: None)
+    assert third == {"k0_mv": 3.0} and len(runs) == 2
+
+
+def test_failed_characterisation_leaves_no_record(tmp_path, monkeypatch):
+    def fails(folder, header, netlist, log=None):
+        raise MeasureError("no figure")
+    monkeypatch.setattr(characterise, "characterise", fails)
+    with pytest.raises(MeasureError):
+        characterise.shared(*shared_case(tmp_path, monkeypatch, "model", "r1 a b 1k\n"), log=lambda line: None)
+    assert not list((tmp_path / "spec" / "characterised").glob("*.json"))
