@@ -425,5 +425,7 @@ builds; until then they stand in signoff/pending.
      - cuts margin on the zero count
      - make mismatch keeps 100 seeds at each corner as the cross-check, and
        the model page states the method.
-     - doc/model.rst. make mismatch at four corners has not run yet
-       (pending, mismatch_record).
+     - doc/model.rst, and doc/mismatch.rst from make mismatch at 6b02bf5:
+       the 20 seeds' sigmas read 4 to 22% below the 100 seeds' for the
+       skew (22% at fast_hot, about 0.3 counts of the zero count there),
+       12 to 13% below for the gain and 9 to 11% above for the offset.
