@@ -61,9 +61,8 @@ iinj2 0 xload.xamp.cmg dc 0 ac 0
 * zero current
 .nodeset v(vgp)=0.6 v(vgn)=0.6 v(outp)=0.6 v(outn)=0.6 v(out2p)=0.6 v(out2n)=0.6
 .nodeset v(vcmo)=0.6 v(rref)=0.5 v(vref)=0.5
-* the dac's rails: vcp, a pmos diode about 0.65 V below vdd, and vcn. Without these starts
-* the search at slow_cold ended in a transient operating point with the outputs apart.
-.nodeset v(xdac.vcp)={vdd-0.65} v(xdac.vcn)=0.75
+* The dac's rails get no start here, unlike the other benches: with one, source stepping
+* failed at slow_cold and the transient operating point left the outputs apart.
 
 * rshunt gives the off trim plates a dc path, without it the operating point fails.
 * At slow_cold with the extracted integrator1 the search fails at the default 1 uV node

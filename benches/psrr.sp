@@ -45,7 +45,7 @@ rservo_n servo_n vgn 20k
 .nodeset v(xdac.vcp)={vdd-0.65} v(xdac.vcn)=0.75
 * Newton from the nodesets alone took 1000 iterations to fail before gmin stepping found the point,
 * so the search starts at gmin stepping: 10.3 s against 17.6 s a sample at tt, same psrr to 1e-4 dB.
-.options itl1=1000 noopiter
+.options itl1=1000 noopiter keepopinfo
 
 .csparam vdd_value = {vdd}
 .csparam vcm_value = {vcm}
@@ -61,34 +61,36 @@ save int1p int1n vgp vgn rref
 * dead integrator or dac rejects the ripple perfectly.
 set valid = 1
 
+* Each ac keeps its own operating point as a plot (keepopinfo), op1 for d high and op2 for d
+* low, which the checks read, so no separate op repeats the search.
 * d held high
-op
-let vg_cm_high = (v(vgp) + v(vgn))/2
-echo vg_cm_high = $&vg_cm_high
-if abs(vg_cm_high - vcm_value) > 0.05 | abs(v(rref) - vref_value) > 0.005
-  echo no valid operating point with d high
-  set valid = 0
-end
 ac dec 10 1k 10meg
 let ripple = db(v(int1p) - v(int1n))
 meas ac ripple_high find ripple at=100k
 set high_plot = $curplot
+let vg_cm_high = (op1.vgp + op1.vgn)/2
+let rref_high = op1.rref
+echo vg_cm_high = $&vg_cm_high
+if abs(vg_cm_high - vcm_value) > 0.05 | abs(rref_high - vref_value) > 0.005
+  echo no valid operating point with d high
+  set valid = 0
+end
 
 * d held low, inputs swapped
 alter vd dc = 0
 alter vdb dc = $&vdd_value
 alter vinp dc = $&vin_low
 alter vinn dc = $&vin_high
-op
-let vg_cm_low = (v(vgp) + v(vgn))/2
-echo vg_cm_low = $&vg_cm_low
-if abs(vg_cm_low - vcm_value) > 0.05 | abs(v(rref) - vref_value) > 0.005
-  echo no valid operating point with d low
-  set valid = 0
-end
 ac dec 10 1k 10meg
 let ripple = db(v(int1p) - v(int1n))
 meas ac ripple_low find ripple at=100k
+let vg_cm_low = (op2.vgp + op2.vgn)/2
+let rref_low = op2.rref
+echo vg_cm_low = $&vg_cm_low
+if abs(vg_cm_low - vcm_value) > 0.05 | abs(rref_low - vref_value) > 0.005
+  echo no valid operating point with d low
+  set valid = 0
+end
 
 let psrr_high_db = -{$high_plot}.ripple_high
 let psrr_low_db = -ripple_low

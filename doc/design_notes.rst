@@ -583,7 +583,19 @@ out of reach after three.
      - Newton from the nodesets ran its 1000 iterations (itl1) and failed
        before each gmin stepping, four times a seed.
      - noopiter: the search starts at gmin stepping. 10.3 s a seed, the
-       same psrr to 1e-4 dB; the op-amp 1 deck does the same.
+       same psrr to 1e-4 dB; the op-amp 1 deck does the same. Then each
+       ac keeps its own operating point (keepopinfo), which the checks
+       read, in place of a separate op before it: 5.0 s a seed, the same
+       figures to the printed digit (tt seed 1 of the CI run of 5b51d36).
+   * - cmfb bench
+     - In the CI run of 5b51d36 the cmfb bench at slow_cold found its
+       point only by the transient fallback, outputs 925 mV apart, and
+       printed no pm_deg.
+     - The start given to the dac's rails, which the other benches need
+       with the matched drivers, sent this deck's source stepping astray
+       (it skips gmin stepping).
+     - The cmfb deck gives the rails no start: 50.70 deg at slow_cold
+       from the same run folder, as in the op-amp 1 revision's own runs.
    * - modulator bench
      - The modulator bench and the model bench each characterised the
        blocks at every corner, about 250 s of CPU twice; and a run of the
