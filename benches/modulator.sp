@@ -27,11 +27,12 @@ xwire_db db 0 cparasitic c=10f
 
 .save v(clk) v(d) v(xdut.int1p) v(xdut.int1n) v(xdut.int2p) v(xdut.int2n) i(vsupply)
 * tstep sets the 50 ps grid of the written record; the largest step is given on its own because
-* tstep alone would also cap it at 50 ps (design notes, modulator bench)
-.tran 0.05n 5.02u 0 0.25n
-* reltol 1e-3 over the 1e-4 of every other deck: 2.3 times fewer steps, with density, idd and
-* density_error unchanged at tt; the trajectory leaves the 1e-4 run's by 2.9 mV of int1 within ten
-* cycles and its bits part from cycle 43 (design notes, modulator bench)
+* tstep alone would also cap it at 50 ps; at reltol 1e-3 a 0.25 ns cap stopped the fast_hot run on
+* 'timestep too small', and 0.1 ns ran at the four corners (design notes, modulator bench)
+.tran 0.05n 5.02u 0 0.1n
+* reltol 1e-3 over the 1e-4 of every other deck: about twice fewer steps, with density, idd and
+* density_error within one bit of the 1e-4 run at tt; the trajectory leaves the 1e-4 run's by 2.9 mV
+* of int1 within ten cycles and its bits part from cycle 43 (design notes, modulator bench)
 .options reltol=1e-3
 
 .control

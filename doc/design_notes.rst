@@ -632,6 +632,22 @@ out of reach after three.
        reads 0.430 V against 0.374 V, a peak of another trajectory. A
        run at reltol 1e-5 found another start from the same .ic (int1 at
        1.2 V in the first cycle) and gives no reference.
+   * - modulator bench
+     - In the CI run on a clean clone of 5b51d36 the fast_hot transient
+       stopped on 'timestep too small' at vdd_l, so supply_current,
+       model_agreement and the two convert rows gave no figure there.
+     - At reltol 1e-3 the 0.25 ns cap let a step through that the
+       supply's inductor node could not follow at fast_hot. Tighter vntol
+       and abstol, trtol, itl4 and reltol 3e-4 stopped the same way.
+     - The largest step is 0.1 ns (``signoff sim signoff/ormct2.toml
+       modulator`` on the working tree of 3a627b9 with the cap changed,
+       one corner a run): fast_hot ran in 635 s with density 0.64375 and
+       idd 3.180 mA; tt in 724 s of CPU with the block characterisation,
+       density 0.650, int1 peak 0.401 V and density_error 0 (0.64375,
+       0.430 V and 0.00625 at the 0.25 ns cap, 0.650, 0.374 V and 0.00625
+       at reltol 1e-4); slow_cold density 0.64375, density_error 0.0125;
+       slow_hot 0.650 and 0.00625. reltol 1e-4 also ran at fast_hot, in
+       1031 s.
    * - integrator1
      - make crossings at 6b02bf5 read op-amp 1's cmfb_pm at 44.92 deg at
        cold_fast_passives against at least 45 (49.7 deg there with the

@@ -388,7 +388,8 @@ builds; until then they stand in signoff/pending.
      - Largest step chosen by measurement, the mismatch runs fitted in.
        The step turned out to be set by the truncation error, so the
        0.25 ns cap saves about a quarter of the run, not more. The
-       modulator deck runs at reltol 1e-3, the model and modulator benches
+       modulator deck runs at reltol 1e-3 with a 0.1 ns cap, which runs
+       at fast_hot where 0.25 ns did not, the model and modulator benches
        share one characterisation a corner, the psrr and op-amp 1 searches
        start at gmin stepping, and the quantizer bench runs nine
        transients, not twelve.
