@@ -478,17 +478,28 @@ end
 .endc
 """
 
-# Each offset trial holds step_a through the edges at 50 and 75 ns and step_b at 150 ns. The
-# edge at 50 ns follows a high decision and the one at 150 ns a low one, so the two test the
-# threshold with k0 in either sense.
+# Each offset trial tests step_a at the edge of 50 ns, after a high decision on +100 mV at 25 ns,
+# and step_b at the edge of 100 ns, after a low decision on -100 mV at 75 ns, so the two test the
+# threshold with k0 in either sense. The inputs are quantizer.sp's with the hold of step_a for a
+# second sample and the step_b sample between them left out, which ends the run at 110 ns, not 160.
+OFFSET_SOURCES = {
+    """vinp inp_source 0 pwl(0 {vcm+0.05} 37.4n {vcm+0.05} 37.6n {vcm+step_a/2} 87.4n {vcm+step_a/2} 87.6n {vcm+step_b/2}
++ 112.4n {vcm+step_b/2} 112.6n {vcm-0.05} 137.4n {vcm-0.05} 137.6n {vcm+step_b/2})""":
+    """vinp inp_source 0 pwl(0 {vcm+0.05} 37.4n {vcm+0.05} 37.6n {vcm+step_a/2} 62.4n {vcm+step_a/2} 62.6n {vcm-0.05}
++ 87.4n {vcm-0.05} 87.6n {vcm+step_b/2})""",
+    """vinn inn_source 0 pwl(0 {vcm-0.05} 37.4n {vcm-0.05} 37.6n {vcm-step_a/2} 87.4n {vcm-step_a/2} 87.6n {vcm-step_b/2}
++ 112.4n {vcm-step_b/2} 112.6n {vcm+0.05} 137.4n {vcm+0.05} 137.6n {vcm-step_b/2})""":
+    """vinn inn_source 0 pwl(0 {vcm-0.05} 37.4n {vcm-0.05} 37.6n {vcm-step_a/2} 62.4n {vcm-step_a/2} 62.6n {vcm+0.05}
++ 87.4n {vcm+0.05} 87.6n {vcm-step_b/2})""",
+}
 OFFSET_CONTROL = """
 .control
 set num_threads=1
-tran 0.1n 160n
+tran 0.1n 110n
 meas tran d_before_high find v(d) at=49.8n
 meas tran d_after_high find v(d) at=74.8n
-meas tran d_before_low find v(d) at=149.8n
-meas tran d_after_low find v(d) at=159.8n
+meas tran d_before_low find v(d) at=99.8n
+meas tran d_after_low find v(d) at=109.8n
 .endc
 """
 
@@ -568,7 +579,7 @@ def quantizer_figures(folder, header, netlist, vdd):
     trials = []
 
     def decide(levels):
-        replace = {QUANTIZER_PARAMS: f".param step_a={levels[0]:.7g} step_b={levels[1]:.7g}"}
+        replace = {QUANTIZER_PARAMS: f".param step_a={levels[0]:.7g} step_b={levels[1]:.7g}", **OFFSET_SOURCES}
         deck = compose(folder, header, netlist, "quantizer", f"quantizer_offset{len(trials)}",
                        control=OFFSET_CONTROL, replace=replace)
         states = read_figures(simulate(deck), ("d_before_high", "d_after_high", "d_before_low", "d_after_low"))

@@ -180,9 +180,12 @@ four (they differ by about 2 %). Its sign is kept, positive when k0 moves the
 input against d.
 
 The offset is measured from decisions. Each trial is a run of the same circuit
-to 160 ns with step_a and step_b set to the trial levels. The edge at 50 ns
-follows a high decision and tests the threshold after a high decision, and the
-edge at 150 ns follows a low one and tests the other. Both thresholds are
+to 110 ns with step_a and step_b set to the trial levels, and with inputs of
++100 mV sampled at 25 ns, step_a at 50 ns, -100 mV at 75 ns and step_b at
+100 ns (quantizer.sp's own inputs hold step_a for a second sample and test
+step_b again later, which a trial does not need). The edge at 50 ns follows a
+high decision and tests the threshold after a high decision, and the edge at
+100 ns follows a low one and tests the other. Both thresholds are
 bisected together in five trials, from the preamp's balance plus and minus k0
 with a bracket of 2 mV, so each is known to 0.0625 mV and the offset to the
 same. A threshold that every trial decides the same way lies outside its

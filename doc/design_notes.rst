@@ -665,3 +665,19 @@ out of reach after three.
        10 mV steps). 146 s a corner, delay_ns 0.813 ns at tt as before
        (``signoff sim signoff/ormct2.toml quantizer`` at the four corners
        of f6e30e9).
+   * - characterisation
+     - In the CI run on a clean clone of 31aac4e, CI took 6483 s of user
+       CPU against the aim of 5000, and the quantizer's step of the block
+       characterisation took 142 to 183 s a corner, run six times (four
+       corners, and the k0 fault's clean and planted runs).
+     - Each of its five offset trials ran quantizer.sp's inputs to 160 ns,
+       with a second sample of step_a and a later sample of step_b that
+       the trial does not read; each clock period with a decision costs
+       about 2.5 s of ngspice.
+     - The trials have inputs of their own and end at 110 ns (see the
+       characterisation's page). ``signoff sim signoff/ormct2.toml
+       characterise`` on the working tree of 31aac4e at tt and slow_cold
+       gave the same quantizer_offset_mv as the CI run (-0.0208 and
+       0.1066 mV) with trials of 12 s against 14 s, about 70 s of CPU
+       over the six runs; the cycles of the modulator and quantizer
+       benches, which the rows fix, take most of the rest.
