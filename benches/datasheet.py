@@ -537,10 +537,10 @@ FIGURES = [
     ("opamp1_loop.png", "Loop gain and phase of op-amp 1 at tt, with integrator1 extracted, from "
                         "``make opamp1-plot`` (``signoff sim signoff/ormct2.toml opamp1 --corner tt -j 2 --out build/opamp1_plot``)."),
     ("sndr_sweep.png", "SNDR in the 400 kHz band against input level, from the model at tt "
-                       "(``make sndr-sweep`` at revision 4ad8731, doc/sndr_sweep.rst)."),
+                       "(``make sndr-sweep`` at revision 715c62f, doc/sndr_sweep.rst)."),
     ("spectrum.png", "Output spectrum of the model at -6 dBFS at tt, from the same run."),
     ("modulator_tt.png", "Bitstream and integrator outputs of the transistors at tt and 0.3 FS, with integrator1 "
-                         "and the quantizer extracted, from the modulator bench in the CI run of 4f543c1."),
+                         "and the quantizer extracted, from the modulator bench in the CI run of 715c62f."),
 ]
 
 LAYOUTS = [

@@ -679,5 +679,9 @@ out of reach after three.
        characterise`` on the working tree of 31aac4e at tt and slow_cold
        gave the same quantizer_offset_mv as the CI run (-0.0208 and
        0.1066 mV) with trials of 12 s against 14 s, about 70 s of CPU
-       over the six runs; the cycles of the modulator and quantizer
-       benches, which the rows fix, take most of the rest.
+       over the six runs. In the CI run of 715c62f slow_hot read 0.067 mV
+       against 0.0045 mV, inside the bisection's last step of 0.125 mV,
+       and the model's sndr there 63.41 dB against 63.11 dB; the other
+       corners' figures are unchanged. That run took 1241 s of wall time
+       and 6021 s of user CPU; the cycles of the modulator and quantizer
+       benches, which the rows fix, take most of it (pending).

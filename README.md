@@ -46,69 +46,64 @@ doc/design_notes.rst).
 
 ## Results
 
-The model rows of the table below predate the model bench's own mismatch
-seeds and the signed edge skew; signoff/pending gives the figures of the
-current model bench, and CI prints them.
-
-The figures below come from one run of .ci/run on a clean clone of 4f543c1
-(`signoff run` on each configuration in signoff/), with integrator1 and the
-quantizer simulated from their extracted layouts and the other blocks from
-their schematics. doc/datasheet.rst lists every row with its view, generated
-from the later CI run of 3646672, which printed the same figures. Limits are the specification's. The rows still open stand
+The figures below come from one run of .ci/run on a clean clone of 715c62f
+with an empty HOME (`signoff run` on each configuration in signoff/), with
+integrator1 and the quantizer simulated from their extracted layouts and the
+other blocks from their schematics; they are copied from the run's
+values.csv files. doc/datasheet.rst lists every row with its view, generated
+from the same run. Limits are the specification's. The rows still open stand
 in signoff/pending with their reasons, and CI prints that list.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | View |
 |---|---|---|---|---|---|---|
-| sndr at -6 dBFS | at least 60 dB | 63.32 | 62.07 | 63.12 | 62.92 | model |
-| sndr_stretch | at least 64 dB (stretch) | 63.32 | 62.07 | 63.12 | 62.92 | model |
-| testmode_zero, furthest of the 3-sigma offset | 2040 to 2056 | 2042 | 2042 | 2043 | 2042 | model with the logic |
-| testmode_span, furthest at 3 sigma | 2040 to 2056 | 2059 | 2060 | 2036 | 2035 | model with the logic, missed |
-| model_agreement (density_error) | at most 0.02 | 0.00625 | 0.00625 | 0 | 0.00625 | model against transistors |
-| convert_corners (density at 0.3 FS) | 0.63 to 0.67 | 0.650 | 0.650 | 0.650 | 0.656 | extracted integrator1 and quantizer |
-| supply_current | at most 4.6 mA | 1.59 | | | | same |
-| opamp1_gain | at least 45 dB | 52.4 | 52.9 | 48.2 | 51.6 | extracted |
-| opamp1_gbw | at least 100 MHz | 142.0 | 110.3 | 167.2 | 186.6 | extracted |
-| opamp1_pm | at least 55 deg | 61.5 | 63.1 | 60.2 | 61.1 | extracted |
+| sndr at -6 dBFS | at least 60 dB | 64.24 | 61.58 | 63.41 | 62.48 | model |
+| sndr_stretch | at least 64 dB (stretch) | 64.24 | 61.58 | 63.41 | 62.48 | model |
+| testmode_zero, furthest over 3-sigma offset and skew | 2040 to 2056 | 2044 | 2053 | 2053 | 2044 | model with the logic, 20 seeds a corner |
+| testmode_span, furthest over 3-sigma gain and offset | 2040 to 2056 | 2037 | 2059 | 2037 | 2035 | same, missed |
+| model_agreement (density_error) | at most 0.02 | 0 | 0.0125 | 0.00625 | 0.00625 | model against transistors |
+| convert_corners (density at 0.3 FS) | 0.63 to 0.67 | 0.650 | 0.644 | 0.650 | 0.644 | extracted integrator1 and quantizer |
+| supply_current | at most 4.6 mA | 1.83 | | | | same |
+| opamp1_gain | at least 45 dB | 54.2 | 54.6 | 49.3 | 53.1 | extracted |
+| opamp1_gbw | at least 100 MHz | 152.6 | 118.7 | 179.3 | 200.5 | extracted |
+| opamp1_pm | at least 55 deg | 64.9 | 68.7 | 58.6 | 59.8 | extracted |
 | opamp2_pm | at least 45 deg | 57.0 | 60.4 | 54.8 | 53.0 | schematic |
-| cmfb_pm, worse op-amp | at least 45 deg | 54.2 | 55.6 | 53.2 | 53.5 | extracted integrator1 |
-| vref_pm | at least 45 deg | 58.1 | 50.4 | 67.6 | 67.1 | extracted integrator1 |
-| quantizer_delay | at most 2 ns | 0.82 | 1.88 | 1.47 | 0.59 | extracted |
-| psrr, worst of 20 | at least 46 dB | 55.5 | 50.4 | 48.6 | 52.7 | extracted integrator1 |
+| cmfb_pm, worse op-amp | at least 45 deg | 49.3 | 50.7 | 49.6 | 48.7 | extracted integrator1 |
+| vref_pm | at least 45 deg | 58.1 | 50.5 | 67.7 | 67.1 | extracted integrator1 |
+| quantizer_delay | at most 2 ns | 0.81 | 1.87 | 1.47 | 0.59 | extracted |
+| psrr, worst of 20 | at least 46 dB | 57.0 | 51.6 | 46.3 | 51.1 | extracted integrator1 |
 | bias_startup, worst of three ramps | at most 2 us | 0 | 0.13 | 0.14 | 0.30 | schematic |
-| noise (stretch) | at most 100 uVrms | 112.4 | 111.8 | 115.2 | 115.8 | extracted integrator1 |
+| noise (stretch) | at most 100 uVrms | 112.0 | 111.5 | 114.4 | 115.1 | extracted integrator1 |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | RTL |
 | flow (violations, setup, hold) | 0, at least 0 ns, at least 0 ns | 0, 6.30, 0.099 | | | | routed, slow and fast Liberty |
-| time_constant (integrator1 alone) | 0.96 to 1.04 | 0.986 | 1.013 | | 1.011 | extracted |
+| time_constant (integrator1 alone) | 0.96 to 1.04 | 0.988 | 1.016 | | 1.012 | extracted |
 | quantizer_clock_to_d (quantizer alone) | at most 5 ns | 2.91 | 4.65 | | 2.04 | extracted |
 
-testmode_span misses at 3 sigma of the dac's gain. Its attempt and the
-remaining shares of the gain's sigma are in doc/design_notes.rst. The SNDR
-against input level is in doc/sndr_sweep.rst (peak 64.1 dB at -3 dBFS at tt,
-from make sndr-sweep at 4ad8731).
+The model bench's 20 seeds in that run gave op-amp 1's offset a sigma of
+0.396 / 0.397 / 0.409 / 0.405 mV, the gain Idac Rin/vref 0.151 / 0.162 /
+0.144 / 0.147 % and the dac's signed edge skew 6.07 / 7.79 / 7.40 / 4.98 ps
+at tt / slow_cold / slow_hot / fast_hot. testmode_span misses at 3 sigma of
+the dac's gain and is out of reach in this architecture; its attempts are in
+doc/design_notes.rst. The thinnest margins are psrr at slow_hot (46.3 dB
+against 46), quantizer_delay at slow_cold (1.87 ns against 2) and cmfb_pm at
+fast_hot (48.7 deg). The SNDR against input level is in doc/sndr_sweep.rst,
+which names its run.
 
-The whole CI run (.ci/run on a clean clone of 4f543c1) took 2015 s on 8
-cores, over the 30-minute aim: the ormct2 rows took 1348 s, its five planted
-faults 479 s (most of it the model bench at four corners under the k0 fault)
-and the quantizer's own configuration 84 s. The wall time of each bench, from
-its run folders in that run, summed over its runs (longest run in brackets):
-modulator 5165 s over four corners (1345 s; the transient and the block
-characterisation run side by side, one ngspice thread each), model 1371 s
-(372 s), psrr 1337 s over 80 runs (25 s), quantizer 683 s (192 s), opamp1
-176 s (48 s), flow 76 s, cmfb 76 s (23 s), noise 70 s (20 s), startup 62 s over
-12 runs (13 s), opamp2 42 s (13 s), vref 16 s (5 s) and logic 1 s. The
-thinnest margins are testmode_zero (2042 against at least 2040),
-quantizer_delay at slow_cold (1.88 ns against 2), psrr at slow_hot (48.6 dB)
-and vref_pm at slow_cold (50.4 deg). The noise estimate
-and sndr_stretch are stretch rows, still missed.
+That CI run took 1241 s of wall time on 8 cores and 6021 s of user CPU, over
+the aim of 5000 s (pending, ci_time): the ormct2 rows took 691 s, its four
+planted faults 379 s and the quantizer's own configuration 85 s. The
+wall time of each bench, from its run folders, summed over its runs (longest
+run in brackets): modulator 2626 s over four corners (686 s; the transient
+and, at two corners, the block characterisation side by side, one ngspice
+thread each), model 1229 s (341 s; the characterisation at the other two
+corners, then 20 seeds over two workers and the Icarus runs), quantizer 506 s
+(139 s), psrr 395 s over 80 runs (10 s), opamp1 156 s (46 s), cmfb 78 s,
+noise 59 s, flow 57 s, startup 56 s over 12 runs, opamp2 38 s, vref 24 s and
+logic 1 s.
 
-A later CI run, on a clean clone of 3646672 (the same circuits and benches,
-longer bench time-outs) on a machine that runs ngspice about twice as slowly,
-printed every figure of the table above unchanged and took 4278 s: the ormct2
-rows 2766 s, its planted faults 1167 s. There the four modulator runs took
-2451 to 2760 s and the model runs 596 to 695 s (911 s in the run before it on
-that machine, of 42a0a02, whose modulator runs ran into their old 45-minute
-time-out), which is why the modulator bench's time-out is 100 minutes and the
-model bench's 30.
+An earlier CI run, on a clean clone of 3646672 on a machine that ran ngspice
+about twice as slowly, took 4278 s, with modulator runs of 2451 to 2760 s,
+which is why the modulator bench's time-out is 100 minutes and the model
+bench's 30.
 
 ## Use
 
@@ -167,13 +162,12 @@ common mode (vg_cm).
 | dac_edge | .tran deck | rise_ns, fall_ns, edge_skew_ps | none (recorded) |
 
 The whole CI run prints its time at its end. doc/modulator_tt.png is the bitstream and integrator outputs of the tt
-run of the modulator bench in the CI run of 4f543c1.
+run of the modulator bench in the CI run of 715c62f.
 
 Other records, outside CI: `make mismatch` (doc/mismatch.rst, 100 fixed seeds
 at the four corners of op-amp 1's offset, the DAC gain Idac Rin/vref and the
-signed DAC edge skew, beside the model bench's 20 seeds; the page in the tree is
-still the earlier record of tt and slow_hot, and the new target has not run
-yet), and `make crossings`, which runs each
+signed DAC edge skew, beside the model bench's 20 seeds; the page names its
+run), and `make crossings`, which runs each
 block's shortest bench at the three crossings of the specification's ranges
 (benches/crossings.toml) and writes doc/crossings.rst, which names its run.
 
@@ -189,7 +183,7 @@ copy and whose row must then fail:
 | Fault | Slip | Caught by |
 |---|---|---|
 | opamp2_miller_crossed | op-amp 2's Miller capacitors crossed | opamp2_pm |
-| k0_copy_narrow | the k0 current copy drawn 40 um wide instead of 400 um | the model's sndr at tt alone, a command fault so that the seeds run once (57.38 dB in `signoff sim signoff/ormct2.toml model --corner tt` on a patched copy) |
+| k0_copy_narrow | the k0 current copy drawn 40 um wide instead of 400 um | the model's sndr at tt alone, a command fault so that the seeds run once (57.6 dB in the faults check of the CI run of 715c62f) |
 | input_pair_drains_crossed | op-amp 1's input pair drains crossed in the layout | LVS of integrator1 |
 | logic_lsb_first | the count shifted out LSB first | logic_bench |
 | dac_startup_leg_missing | the dac's start-up leg left out | the dac_startup bench at slow_cold |
