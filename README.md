@@ -100,6 +100,12 @@ corners, then 20 seeds over two workers and the Icarus runs), quantizer 506 s
 noise 59 s, flow 57 s, startup 56 s over 12 runs, opamp2 38 s, vref 24 s and
 logic 1 s.
 
+Two later CI runs of the same circuits and benches, on clean clones of c035c9e
+and da01083 (pages and pending text changed), printed the same figures in
+1326 s of wall time and 6471 s of user CPU, and in 1119 s and 5350 s: the
+same work took about a fifth more or less CPU from run to run on this
+machine.
+
 An earlier CI run, on a clean clone of 3646672 on a machine that ran ngspice
 about twice as slowly, took 4278 s, with modulator runs of 2451 to 2760 s,
 which is why the modulator bench's time-out is 100 minutes and the model
