@@ -480,18 +480,42 @@ end
 
 # Each offset trial tests step_a at the edge of 50 ns, after a high decision on +100 mV at 25 ns,
 # and step_b at the edge of 100 ns, after a low decision on -100 mV at 75 ns, so the two test the
-# threshold with k0 in either sense. The inputs are quantizer.sp's with the hold of step_a for a
-# second sample and the step_b sample between them left out, which ends the run at 110 ns, not 160.
-OFFSET_SOURCES = {
-    """vinp inp_source 0 pwl(0 {vcm+0.05} 37.4n {vcm+0.05} 37.6n {vcm+step_a/2} 87.4n {vcm+step_a/2} 87.6n {vcm+step_b/2}
-+ 112.4n {vcm+step_b/2} 112.6n {vcm-0.05} 137.4n {vcm-0.05} 137.6n {vcm+step_b/2})""":
-    """vinp inp_source 0 pwl(0 {vcm+0.05} 37.4n {vcm+0.05} 37.6n {vcm+step_a/2} 62.4n {vcm+step_a/2} 62.6n {vcm-0.05}
-+ 87.4n {vcm-0.05} 87.6n {vcm+step_b/2})""",
-    """vinn inn_source 0 pwl(0 {vcm-0.05} 37.4n {vcm-0.05} 37.6n {vcm-step_a/2} 87.4n {vcm-step_a/2} 87.6n {vcm-step_b/2}
-+ 112.4n {vcm-step_b/2} 112.6n {vcm+0.05} 137.4n {vcm+0.05} 137.6n {vcm-step_b/2})""":
-    """vinn inn_source 0 pwl(0 {vcm-0.05} 37.4n {vcm-0.05} 37.6n {vcm-step_a/2} 62.4n {vcm-step_a/2} 62.6n {vcm+0.05}
-+ 87.4n {vcm+0.05} 87.6n {vcm-step_b/2})""",
-}
+# threshold with k0 in either sense. quantizer.sp's own inputs hold step_a for a second sample and
+# test step_b again later, which a trial does not read, so the trial's inputs end the run at 110 ns,
+# not 160. Each level is held from the falling clock edge before its sample (12.5 ns before it).
+# (sign, half of the differential level, time from which it is held) of vinp; vinn takes the other sign
+OFFSET_LEVELS = (("+", "0.05", 0.0), ("+", "step_a/2", 37.5e-9), ("-", "0.05", 62.5e-9), ("+", "step_b/2", 87.5e-9))
+OFFSET_EDGE = 0.2e-9
+
+
+def offset_source(name):
+    """The trial's vinp or vinn: vcm with each half level of OFFSET_LEVELS added (vinp) or taken off (vinn)."""
+    node, flip = {"vinp": ("inp_source", False), "vinn": ("inn_source", True)}[name]
+    values = [f"{{vcm{'+-'[(sign == '-') != flip]}{level}}}" for sign, level, _ in OFFSET_LEVELS]
+    points = [f"0 {values[0]}"]
+    for (_, _, start), before, after in zip(OFFSET_LEVELS[1:], values, values[1:]):
+        points += [f"{(start - OFFSET_EDGE / 2) * 1e9:.1f}n {before}", f"{(start + OFFSET_EDGE / 2) * 1e9:.1f}n {after}"]
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def source_statement(text, name):
+    """The whole statement of source name in a deck's text, with its continuation lines."""
+    lines = text.split("\n")
+    starts = [k for k, line in enumerate(lines) if line.split()[:1] == [name]]
+    if len(starts) != 1:
+        raise MeasureError(f"the deck holds {len(starts)} statements of {name}, expected one")
+    end = starts[0] + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    return "\n".join(lines[starts[0]:end])
+
+
+def offset_sources():
+    """quantizer.sp's two input sources, each mapped to the offset trial's own."""
+    text = (BENCHES / "quantizer.sp").read_text()
+    return {source_statement(text, name): offset_source(name) for name in ("vinp", "vinn")}
+
+
 OFFSET_CONTROL = """
 .control
 set num_threads=1
@@ -579,7 +603,7 @@ def quantizer_figures(folder, header, netlist, vdd):
     trials = []
 
     def decide(levels):
-        replace = {QUANTIZER_PARAMS: f".param step_a={levels[0]:.7g} step_b={levels[1]:.7g}", **OFFSET_SOURCES}
+        replace = {QUANTIZER_PARAMS: f".param step_a={levels[0]:.7g} step_b={levels[1]:.7g}", **offset_sources()}
         deck = compose(folder, header, netlist, "quantizer", f"quantizer_offset{len(trials)}",
                        control=OFFSET_CONTROL, replace=replace)
         states = read_figures(simulate(deck), ("d_before_high", "d_after_high", "d_before_low", "d_after_low"))

@@ -30,9 +30,10 @@ xwire_db db 0 cparasitic c=10f
 * tstep alone would also cap it at 50 ps; at reltol 1e-3 a 0.25 ns cap stopped the fast_hot run on
 * 'timestep too small', and 0.1 ns ran at the four corners (design notes, modulator bench)
 .tran 0.05n 5.02u 0 0.1n
-* reltol 1e-3 over the 1e-4 of every other deck: about twice fewer steps, with density, idd and
-* density_error within one bit of the 1e-4 run at tt; the trajectory leaves the 1e-4 run's by 2.9 mV
-* of int1 within ten cycles and its bits part from cycle 43 (design notes, modulator bench)
+* reltol 1e-3 over the 1e-4 of every other deck: at tt with the 0.25 ns cap the run took 494 s against
+* 1137 s, with density, idd and density_error as at 1e-4, its int1 2.9 mV off the 1e-4 run's within ten
+* cycles and its bits apart from cycle 43; with the 0.1 ns cap density and density_error stay within
+* one bit of the 1e-4 run at tt (design notes, modulator bench)
 .options reltol=1e-3
 
 .control

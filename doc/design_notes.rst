@@ -643,9 +643,11 @@ out of reach after three.
        modulator`` on the working tree of 3a627b9 with the cap changed,
        one corner a run): fast_hot ran in 635 s with density 0.64375 and
        idd 3.180 mA; tt in 724 s of CPU with the block characterisation,
-       density 0.650, int1 peak 0.401 V and density_error 0 (0.64375,
-       0.430 V and 0.00625 at the 0.25 ns cap, 0.650, 0.374 V and 0.00625
-       at reltol 1e-4); slow_cold density 0.64375, density_error 0.0125;
+       density 0.650, int1 peak 0.401 V and density_error 0 (on f6e30e9's
+       netlist, row above: 0.64375, 0.430 V and 0.00625 at the 0.25 ns
+       cap, and 0.64375, 0.374 V and 0.00625 at reltol 1e-4, so density
+       and density_error stay within one bit, one 160th, and the peak is
+       another trajectory's); slow_cold density 0.64375, density_error 0.0125;
        slow_hot 0.650 and 0.00625. reltol 1e-4 also ran at fast_hot, in
        1031 s.
    * - integrator1

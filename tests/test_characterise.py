@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -326,6 +327,42 @@ def test_bisection_refuses_a_threshold_outside_its_bracket():
     with pytest.raises(MeasureError, match="threshold 1"):
         characterise.bisect_thresholds(lambda levels: [levels[0] > 11e-3, levels[1] > -9e-3], [11e-3, -11e-3],
                                        width=0.5e-3, steps=3)
+
+
+def pwl_value(statement, at, **params):
+    """The value of a pwl source statement at time at (s), its braced expressions taken with params."""
+    body = statement.replace("\n+", " ").split("pwl(", 1)[1].rsplit(")", 1)[0].split()
+    times = [float(word[:-1]) * 1e-9 if word.endswith("n") else float(word) for word in body[0::2]]
+    values = [eval(word.strip("{}"), {}, params) for word in body[1::2]]
+    return float(np.interp(at, times, values))
+
+
+def test_offset_trial_samples_each_level_after_its_reset(tmp_path):
+    """Known answer: the trial's inputs at the sampling edges are +100 mV, step_a, -100 mV and step_b."""
+    deck = characterise.compose(tmp_path, "h", "n", "quantizer", "offset_probe",
+                                control=characterise.OFFSET_CONTROL, replace=characterise.offset_sources())
+    text = deck.read_text()
+    vinp = characterise.source_statement(text, "vinp")
+    vinn = characterise.source_statement(text, "vinn")
+    params = dict(vcm=0.6, step_a=0.027, step_b=-0.026)
+    differential = [pwl_value(vinp, edge, **params) - pwl_value(vinn, edge, **params) for edge in (25e-9, 50e-9, 75e-9, 100e-9)]
+    assert differential == pytest.approx([0.1, 0.027, -0.1, -0.026])
+    # each state read lies after the edge whose decision it reads, and before the next edge
+    reads = dict(re.findall(r"meas tran (\w+) find v\(d\) at=([\d.]+)n", characterise.OFFSET_CONTROL))
+    decided = {"d_before_high": 25, "d_after_high": 50, "d_before_low": 75, "d_after_low": 100}
+    assert set(reads) == set(decided)
+    for name, edge in decided.items():
+        assert edge + 5 < float(reads[name]) < edge + 25
+    stop = float(re.search(r"^tran \S+ ([\d.]+)n", characterise.OFFSET_CONTROL, re.MULTILINE).group(1))
+    assert stop >= max(float(value) for value in reads.values())
+
+
+def test_source_statement_keeps_continuation_lines_and_refuses_a_missing_source():
+    text = "title\nvinp a 0 pwl(0 1\n+ 1n 2)\nvinn b 0 1\n"
+    assert characterise.source_statement(text, "vinp") == "vinp a 0 pwl(0 1\n+ 1n 2)"
+    assert characterise.source_statement(text, "vinn") == "vinn b 0 1"
+    with pytest.raises(MeasureError, match="0 statements of vclk"):
+        characterise.source_statement(text, "vclk")
 
 
 def test_logic_level():
