@@ -11,9 +11,10 @@ rinn vinn_source vinn {rsource}
 vref vref_source 0 {vref}
 rref vref_source vref {rsource}
 
-* dac held in one state, as between two edges
-vd d_source 0 {vdd}
-vdb db_source 0 0
+* dac held in one state, as between two edges, its high input at the supply node as the
+* quantizer's output inverters give it
+ed d_source 0 vdd 0 1
+edb db_source 0 vdd 0 0
 rd d_source d {rsource}
 rdb db_source db {rsource}
 
@@ -47,7 +48,6 @@ rservo_n servo_n vgn 20k
 * so the search starts at gmin stepping: 10.3 s against 17.6 s a sample at tt, same psrr to 1e-4 dB.
 .options itl1=1000 noopiter keepopinfo
 
-.csparam vdd_value = {vdd}
 .csparam vcm_value = {vcm}
 .csparam vref_value = {vref}
 .csparam vin_high = {vcm + vref}
@@ -77,8 +77,8 @@ if abs(vg_cm_high - vcm_value) > 0.05 | abs(rref_high - vref_value) > 0.005
 end
 
 * d held low, inputs swapped
-alter vd dc = 0
-alter vdb dc = $&vdd_value
+alter ed gain = 0
+alter edb gain = 1
 alter vinp dc = $&vin_low
 alter vinn dc = $&vin_high
 ac dec 10 1k 10meg

@@ -9,11 +9,12 @@
 .func trim_code(t) {max(0, min(15, floor((1/rc_ratio(t) - 0.77)*30 + 0.5)))}
 .func trim_bit(t, weight) {floor(trim_code(t)/weight) - 2*floor(trim_code(t)/(2*weight))}
 
-* trim pins, driven like any other logic input
-btrim3 trim3_drive 0 v={vdd*trim_bit(temper, 8)}
-btrim2 trim2_drive 0 v={vdd*trim_bit(temper, 4)}
-btrim1 trim1_drive 0 v={vdd*trim_bit(temper, 2)}
-btrim0 trim0_drive 0 v={vdd*trim_bit(temper, 1)}
+* trim pins, static logic levels of the shared supply as the host's logic drives them, so
+* a high pin carries the supply's ripple
+btrim3 trim3_drive 0 v={trim_bit(temper, 8)}*v(vdd)
+btrim2 trim2_drive 0 v={trim_bit(temper, 4)}*v(vdd)
+btrim1 trim1_drive 0 v={trim_bit(temper, 2)}*v(vdd)
+btrim0 trim0_drive 0 v={trim_bit(temper, 1)}*v(vdd)
 rtrim3 trim3_drive trim3 {rsource}
 rtrim2 trim2_drive trim2 {rsource}
 rtrim1 trim1_drive trim1 {rsource}
