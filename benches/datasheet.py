@@ -286,6 +286,7 @@ def conditions_table(corners):
         ["Input common mode", f"{params['vcm']:g} V"],
         ["Full scale", f"{2 * params['vref']:g} V peak differential"],
         ["Source resistance of every input", f"{params['rsource']:g} Ohm"],
+        ["Trim pins (trim[3:0])", "static logic levels of the shared supply, 0 V or vdd with its ripple"],
     ]
     return list_table("Operating conditions", ["Parameter", "Value"], body, [40, 60])
 
@@ -433,7 +434,9 @@ Trim
 ~~~~
 
 C1 and C2 are each a fixed part of 0.77 Cnom and binary-weighted units of Cnom/30,
-switched on the virtual-ground side by trim[3:0], so C = Cnom (0.77 + code/30). The
+switched by trim[3:0], so C = Cnom (0.77 + code/30). C1's switches sit on the op-amp's
+output side, so that a high trim pin's ripple reaches the output and not the virtual
+ground, and C2's on the virtual-ground side. The
 code spans 0.77 to 1.27 Cnom in steps of 3.3%, with the nominal code 7. The kit's rppd
 and cmim corners and the rppd temperature coefficient move the RC product from about
 0.80 to 1.23 of nominal, and the code that brings it nearest to nominal is::

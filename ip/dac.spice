@@ -11,6 +11,12 @@ xb9 pv pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd
 xb10 vcn vcp pv vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; copy of the p switch
 xb8 vcn vcn nb vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                   ; four n switches wide, so vcn leaves 0.17 v on xb10 at slow_hot and the n unit keeps 0.37 v
 xb4 nb nb vss vss sg13_lv_nmos w=40u l=32u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                     ; n unit as diode, so the n units see their own vgs as vds
+* A second copy of the stack halves vcn's resistance at 100 kHz, where the off n-switch
+* driver's gate couples d or db into vcn and so into the on n switch's gate.
+xb9b pvb pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
+xb10b vcn vcp pvb vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xb8b vcn vcn nb vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xb4b nb nb vss vss sg13_lv_nmos w=40u l=32u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xb6 vtn vcp vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                  ; about 0.5 uA, starts the tail
 xb12 pt pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                ; 10 uA into the tail diode, held against vdd by the loop
 xb13 vtn vcp pt vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; copy of the p switch

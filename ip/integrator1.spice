@@ -42,6 +42,13 @@ xrsegd rsd vss vss rppd w=4u l=0.5u b=0
 xcp vgp outn trim3 trim2 trim1 trim0 trim3b trim2b trim1b trim0b vdd vss integrator1_trim
 xcn vgn outp trim3 trim2 trim1 trim0 trim3b trim2b trim1b trim0b vdd vss integrator1_trim
 
+* 590 fF between the virtual grounds in two halves of opposite orientation, so that each side
+* sees one top and one bottom plate. It holds op-amp 1's feedback factor, which the on trim
+* switches' channels set while they sat on the virtual grounds (phase margin 45 deg at fast_hot
+* without it).
+xcvga vgp vgn cap_cmim w=14.0u l=14.0u    ; 295 fF
+xcvgb vgn vgp cap_cmim w=14.0u l=14.0u
+
 * trim bit inverters
 xmi3n trim3b trim3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u    ; trim bit inverters, static, minimum size
 xmi3p trim3b trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
@@ -57,39 +64,43 @@ xamp vgp vgn outp outn ibias vcmo vdd vss integrator1_opamp
 
 .subckt integrator1_trim vg out trim3 trim2 trim1 trim0 trim3b trim2b trim1b trim0b vdd vss
 
+* Bottom plates on the virtual ground and trim switches on the output side: a high trim pin
+* carries the supply's ripple, and the charge that its gate pulls through an on switch then
+* goes to the op-amp's output instead of the virtual ground.
+
 * fixed part, 0.77 cnom
-xcf vg out cap_cmim w=35.77u l=35.77u    ; fixed part, 0.77 of C1 = 2.5 pF
+xcf out vg cap_cmim w=35.77u l=35.77u    ; fixed part, 0.77 of C1 = 2.5 pF
 
 * bit 3, 8 units of cnom/30
-xc3_0 t3 out cap_cmim w=7.40u l=7.40u    ; unit of Cnom/30, one trim step of 3.3%
-xc3_1 t3 out cap_cmim w=7.40u l=7.40u
-xc3_2 t3 out cap_cmim w=7.40u l=7.40u
-xc3_3 t3 out cap_cmim w=7.40u l=7.40u
-xc3_4 t3 out cap_cmim w=7.40u l=7.40u
-xc3_5 t3 out cap_cmim w=7.40u l=7.40u
-xc3_6 t3 out cap_cmim w=7.40u l=7.40u
-xc3_7 t3 out cap_cmim w=7.40u l=7.40u
-xmn3 t3 trim3 vg vss sg13_lv_nmos w=64u l=0.5u ng=8 as=13.6p ad=10.88p ps=43.4u pd=34.72u                                  ; ron 0.6 kohm at slow_cold, 0.45 ns with 0.67 pf
-xmp3 t3 trim3b vg vdd sg13_lv_pmos w=32u l=0.5u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u    ; pmos half of the transmission gate, keeps ron flat near 0.6 V
+xc3_0 t3 vg cap_cmim w=7.40u l=7.40u    ; unit of Cnom/30, one trim step of 3.3%
+xc3_1 t3 vg cap_cmim w=7.40u l=7.40u
+xc3_2 t3 vg cap_cmim w=7.40u l=7.40u
+xc3_3 t3 vg cap_cmim w=7.40u l=7.40u
+xc3_4 t3 vg cap_cmim w=7.40u l=7.40u
+xc3_5 t3 vg cap_cmim w=7.40u l=7.40u
+xc3_6 t3 vg cap_cmim w=7.40u l=7.40u
+xc3_7 t3 vg cap_cmim w=7.40u l=7.40u
+xmn3 t3 trim3 out vss sg13_lv_nmos w=32u l=0.25u ng=8 as=6.8p ad=5.44p ps=23.4u pd=18.72u                                  ; ron 1.2 kohm at slow_cold and 0.6 V, 0.8 ns with 0.67 pF; 0.25 um keeps the channel that loads the output at a quarter of the area of a 0.5 um switch
+xmp3 t3 trim3b out vdd sg13_lv_pmos w=16u l=0.25u ng=4 as=4.08p ad=2.72p ps=14.04u pd=9.36u    ; pmos half of the transmission gate, keeps ron low over the output swing
 
 * bit 2, 4 units of cnom/30
-xc2_0 t2 out cap_cmim w=7.40u l=7.40u
-xc2_1 t2 out cap_cmim w=7.40u l=7.40u
-xc2_2 t2 out cap_cmim w=7.40u l=7.40u
-xc2_3 t2 out cap_cmim w=7.40u l=7.40u
-xmn2 t2 trim2 vg vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.16p ad=5.44p ps=26.04u pd=17.36u
-xmp2 t2 trim2b vg vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=2.72p ps=17.4u pd=8.68u
+xc2_0 t2 vg cap_cmim w=7.40u l=7.40u
+xc2_1 t2 vg cap_cmim w=7.40u l=7.40u
+xc2_2 t2 vg cap_cmim w=7.40u l=7.40u
+xc2_3 t2 vg cap_cmim w=7.40u l=7.40u
+xmn2 t2 trim2 out vss sg13_lv_nmos w=16u l=0.25u ng=4 as=4.08p ad=2.72p ps=14.04u pd=9.36u
+xmp2 t2 trim2b out vdd sg13_lv_pmos w=8u l=0.25u ng=2 as=2.72p ad=1.36p ps=9.36u pd=4.68u
 
 * bit 1, 2 units of cnom/30
-xc1_0 t1 out cap_cmim w=7.40u l=7.40u
-xc1_1 t1 out cap_cmim w=7.40u l=7.40u
-xmn1 t1 trim1 vg vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=2.72p ps=17.4u pd=8.68u
-xmp1 t1 trim1b vg vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=9.36u pd=4.68u
+xc1_0 t1 vg cap_cmim w=7.40u l=7.40u
+xc1_1 t1 vg cap_cmim w=7.40u l=7.40u
+xmn1 t1 trim1 out vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.36p ps=9.36u pd=4.68u
+xmp1 t1 trim1b out vdd sg13_lv_pmos w=4u l=0.25u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u
 
 * bit 0, 1 unit of cnom/30
-xc0_0 t0 out cap_cmim w=7.40u l=7.40u
-xmn0 t0 trim0 vg vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.36p ps=9.36u pd=4.68u
-xmp0 t0 trim0b vg vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u
+xc0_0 t0 vg cap_cmim w=7.40u l=7.40u
+xmn0 t0 trim0 out vss sg13_lv_nmos w=4u l=0.25u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u
+xmp0 t0 trim0b out vdd sg13_lv_pmos w=2u l=0.25u ng=2 as=0.68p ad=0.34p ps=3.36u pd=1.68u
 .ends integrator1_trim
 
 .subckt integrator1_opamp inp inn outp outn ibias vcmo vdd vss

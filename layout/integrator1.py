@@ -155,10 +155,12 @@ def cmim(x, y, size, top_net, bottom_net, band, top_at=1.4):
 
 # C1 with its trim units
 # Units sit in a 4 x 4 grid, each bit centred on the grid (the single unit of bit 0 and the
-# dummy share a centre). Bottom plates abut into one Metal5 sheet on the output. Each unit's
-# top plate drops on Metal4 under the sheet, at an offset of its row, to the band below.
+# dummy share a centre). Bottom plates abut into one Metal5 sheet on the virtual ground, with
+# the fixed part's top plate on the output. Each unit's top plate drops on Metal4 under the
+# sheet, at an offset of its row, to the band below.
 
 UNIT = 7.4
+VG_CAP = 14.0
 PITCH_X = UNIT + 1.2
 PITCH_Y = 10.45
 GRID = ["3233", "2013", "31d2", "3323"]
@@ -173,37 +175,37 @@ def c1(x, y, vg, out, bits, band, mirror):
     else:
         fixed_x, grid_x = x, x + fixed + 1.2
         bar_x = grid_x + grid_width - 0.6
-    cmim(fixed_x, y, fixed, vg, None, band, top_at=fixed / 2)
+    cmim(fixed_x, y, fixed, out, None, band, top_at=fixed / 2)
     rows = GRID[::-1] if mirror else GRID
     for row, pattern in enumerate(rows):
         for column, bit in enumerate(pattern[::-1] if mirror else pattern):
-            net = out if bit == "d" else bits[int(bit)]
+            net = vg if bit == "d" else bits[int(bit)]
             cmim(grid_x + column * PITCH_X, y + row * PITCH_Y, UNIT, net, None, band, top_at=OFFSETS[row])
 
-    # rows joined by a Metal5 bar on the grid's inner side, with the output's via below
+    # rows joined by a Metal5 bar on the grid's inner side, with the virtual ground's via below
     rect("Metal5", bar_x, y - 2.6, bar_x + 1.2, y + 3 * PITCH_Y + UNIT + 0.6)
     square("Via4", bar_x + 0.6, y - 2.2, 0.095)
-    terminal("drop4", bar_x + 0.6, bar_x + 0.6, y - 2.2, out, band)
+    terminal("drop4", bar_x + 0.6, bar_x + 0.6, y - 2.2, vg, band)
 
 
 # netlist by rows
 # nets of op-amp 1 carry the prefix a., those of the two trim arrays p. and n.
 
-def trim_switches(side, vg):
+def trim_switches(side, out):
     return [
-        (f"{side}n3", 64, 0.5, 8, f"{side}.t3", "trim3", vg),
-        (f"{side}n2", 32, 0.5, 4, f"{side}.t2", "trim2", vg),
-        (f"{side}n1", 16, 0.5, 2, f"{side}.t1", "trim1", vg),
-        (f"{side}n0", 8, 0.5, 2, f"{side}.t0", "trim0", vg),
+        (f"{side}n3", 32, 0.25, 8, f"{side}.t3", "trim3", out),
+        (f"{side}n2", 16, 0.25, 4, f"{side}.t2", "trim2", out),
+        (f"{side}n1", 8, 0.25, 2, f"{side}.t1", "trim1", out),
+        (f"{side}n0", 4, 0.25, 2, f"{side}.t0", "trim0", out),
     ]
 
 
-def trim_switches_p(side, vg):
+def trim_switches_p(side, out):
     return [
-        (f"{side}p3", 32, 0.5, 4, f"{side}.t3", "trim3b", vg),
-        (f"{side}p2", 16, 0.5, 2, f"{side}.t2", "trim2b", vg),
-        (f"{side}p1", 8, 0.5, 2, f"{side}.t1", "trim1b", vg),
-        (f"{side}p0", 4, 0.5, 2, f"{side}.t0", "trim0b", vg),
+        (f"{side}p3", 16, 0.25, 4, f"{side}.t3", "trim3b", out),
+        (f"{side}p2", 8, 0.25, 2, f"{side}.t2", "trim2b", out),
+        (f"{side}p1", 4, 0.25, 2, f"{side}.t1", "trim1b", out),
+        (f"{side}p0", 2, 0.25, 2, f"{side}.t0", "trim0b", out),
     ]
 
 
@@ -338,11 +340,11 @@ def mos_row(groups, floor, below, above, gap=3.0):
 # trim switches below their own C1, the pmos of both sides in one well, the zero
 # resistors beside them so that their cap side reaches the Miller caps in the band above
 row_trim = [
-    ("nmos", "ptap1", trim_switches("p", "vgp")[::-1], "vss"),
+    ("nmos", "ptap1", trim_switches("p", "outn")[::-1], "vss"),
     ("rppd", [(1, 3.0, "a.xp", "a.zp")]),
-    ("pmos", "ntap1", trim_switches_p("p", "vgp")[::-1] + trim_switches_p("n", "vgn"), "vdd"),
+    ("pmos", "ntap1", trim_switches_p("p", "outn")[::-1] + trim_switches_p("n", "outp"), "vdd"),
     ("rppd", [(1, 3.0, "a.xn", "a.zn"), (4, 0.5, "a.cmc", "a.cmg")]),
-    ("nmos", "ptap1", trim_switches("n", "vgn"), "vss"),
+    ("nmos", "ptap1", trim_switches("n", "outp"), "vss"),
 ]
 
 
@@ -355,11 +357,11 @@ bands = {}
 
 
 def rail_order(net):
-    # The virtual grounds take the lowest rails of a band, next to static lines only, so that
-    # neither couples more than the other to nets that carry the supply ripple. Each trim
-    # node sits between a static gate line and its bit's inverted line.
-    if net in ("vgp", "vgn"):
-        return (0, ("vgp", "vgn").index(net), 0, net)
+    # The virtual grounds take the lowest rails of a band with a vss rail above them, so that
+    # neither lies next to a net that carries the supply's ripple (a high trim pin does). Each
+    # trim node sits between a gate line and its bit's inverted line.
+    if net in ("vgp", "vgn", "vss"):
+        return (0, ("vgp", "vgn", "vss").index(net), 0, net)
     if net in STATIC:
         return (1, STATIC.index(net), 0, net)
     for bit in range(4):
@@ -395,7 +397,7 @@ def build(known):
 
     cap_y = floor + 3.0
     c1_width = 35.77 + 1.2 + 4 * PITCH_X
-    x = -(2 * c1_width + 2 * 26.0 + 2 * 10.0 + 5 * 3.0) / 2
+    x = -(2 * c1_width + 2 * 26.0 + 2 * 10.0 + 2 * (VG_CAP + 3.0) + 5 * 3.0) / 2
     # C1 on the vgp side integrates onto outn, and the other onto outp
     c1(x, cap_y, "vgp", "outn", {bit: f"p.t{bit}" for bit in range(4)}, 5, mirror=False)
     x += c1_width + 3.0
@@ -403,6 +405,11 @@ def build(known):
     x += 26.0
     cmim(x, cap_y, 8.0, "outp", "a.cm", 5)
     x += 10.0 + 3.0
+    # the two halves of the capacitor between the virtual grounds, of opposite orientation
+    cmim(x, cap_y, VG_CAP, "vgp", "vgn", 5)
+    x += VG_CAP + 3.0
+    cmim(x, cap_y, VG_CAP, "vgn", "vgp", 5)
+    x += VG_CAP + 3.0
     cmim(x, cap_y, 8.0, "outn", "a.cm", 5)
     x += 10.0
     cmim(x, cap_y, 23.2, "a.zn", "outn", 5)
@@ -414,6 +421,9 @@ build({})
 known = {}
 for term in terminals:
     known.setdefault(term["band"], set()).add(term["net"])
+for nets in known.values():
+    if nets & {"vgp", "vgn"}:
+        nets.add("vss")
 top.clear()
 terminals.clear()
 for shapes in wires.values():
@@ -468,14 +478,23 @@ def drop(term):
 for term in sorted(terminals, key=lambda t: t["x1"] - t["x0"]):
     drop(term)
 
+# the vss rail over the virtual grounds runs at least their length, as a shield
+for band in bands.values():
+    spans = [band["span"][net] for net in ("vgp", "vgn") if net in band["span"]]
+    if spans:
+        shield = band["span"].setdefault("vss", list(spans[0]))
+        shield[0] = min([shield[0]] + [lo for lo, _ in spans])
+        shield[1] = max([shield[1]] + [hi for _, hi in spans])
+
 used_bands = {}
 for number, band in bands.items():
     for net in band["span"]:
         used_bands.setdefault(net, []).append(number)
 
 # Trunks go up next to the net's own terminals, in the first free place. The virtual
-# grounds go first and keep 2 um clear on both sides, so that no other trunk runs along them.
-CLEAR = {"vgp": 1.75, "vgn": 1.75}
+# grounds go first and keep 6 um clear on both sides, so that no other trunk runs along them
+# (a trim pin's trunk 2.8 um from vgn's put 1.1 fF more on it than on vgp).
+CLEAR = {"vgp": 6.0, "vgn": 6.0}
 for net in sorted(used_bands, key=lambda name: (name not in CLEAR, name)):
     numbers = used_bands[net]
     if len(numbers) < 2:
