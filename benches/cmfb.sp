@@ -67,9 +67,11 @@ iinj2 0 xload.xamp.cmg dc 0 ac 0
 * rshunt gives the off trim plates a dc path, without it the operating point fails.
 * At slow_cold with the extracted integrator1 the search fails at the default 1 uV node
 * tolerance and falls back to a transient operating point, in which the 1e6 H servo can't
-* settle, so 10 uV is allowed. The ac runs after the first search fail in gmin stepping
-* and then in source stepping from where it stopped, so gmin stepping is skipped.
-.options rshunt=1e11 itl1=1000 vntol=1e-5 gminsteps=0
+* settle, so 10 uV is allowed. Each ac searches the operating point again, and at slow_cold
+* Newton from the previous point or source stepping alone ended in another state (no op-amp 2
+* crossover, op-amp 1 at 60 deg against 51.6), so every search starts at gmin stepping, as in
+* the psrr bench.
+.options rshunt=1e11 itl1=1000 vntol=1e-5 noopiter
 
 * Middlebrook double injection: tv = -v(cmc)/v(cmg) from the voltage run,
 * ti = i(cmg to cmc)/i(into the cmg side) from the current run, and the loop gain is

@@ -61,7 +61,7 @@ xt2 ng vcp pq vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=4
 xt3 ng vcp pq vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                   ; copy of the p switch
 xt4 ng vcp pq vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                   ; copy of the p switch
 xo1 ng vdd pq vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; off switch copy on the n master, so the n cell carries the p cell's off-switch coupling
-xo2 ng vdd pq vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                    ; second copy, two balance the two held states with the 40 um switches (one left 47 dB in the low state at slow_cold)
+xo2 ng vdd pq vdd sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u                                       ; half a copy: two full copies balanced tt, slow_cold and fast_hot but left the low state 7.6 dB below the high state at slow_hot without mismatch
 xn1 ng ng vss vss sg13_lv_nmos w=40u l=32u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                     ; n unit as diode, 40/32 um: sixteen times the area of a 10/8 um unit at the same vgs, for the matching of In
 xn2 ng ng vss vss sg13_lv_nmos w=40u l=32u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                     ; n unit
 xn3 ng ng vss vss sg13_lv_nmos w=40u l=32u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                     ; n unit

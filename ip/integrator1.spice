@@ -69,7 +69,7 @@ xamp vgp vgn outp outn ibias vcmo vdd vss integrator1_opamp
 * goes to the op-amp's output instead of the virtual ground.
 
 * fixed part, 0.77 cnom
-xcf out vg cap_cmim w=35.77u l=35.77u    ; fixed part, 0.77 of C1 = 2.5 pF
+xcf out vg cap_cmim w=35.69u l=35.69u    ; fixed part, 0.77 of C1 = 2.5 pF less the 0.4% that the drawn wiring and the keepers add
 
 * bit 3, 8 units of cnom/30
 xc3_0 t3 vg cap_cmim w=7.40u l=7.40u    ; unit of Cnom/30, one trim step of 3.3%
@@ -82,6 +82,7 @@ xc3_6 t3 vg cap_cmim w=7.40u l=7.40u
 xc3_7 t3 vg cap_cmim w=7.40u l=7.40u
 xmn3 t3 trim3 out vss sg13_lv_nmos w=32u l=0.25u ng=8 as=6.8p ad=5.44p ps=23.4u pd=18.72u                                  ; ron 1.2 kohm at slow_cold and 0.6 V, 0.8 ns with 0.67 pF; 0.25 um keeps the channel that loads the output at a quarter of the area of a 0.5 um switch
 xmp3 t3 trim3b out vdd sg13_lv_pmos w=16u l=0.25u ng=4 as=4.08p ad=2.72p ps=14.04u pd=9.36u    ; pmos half of the transmission gate, keeps ron low over the output swing
+xmk3 t3 trim3 vg vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.17p ps=2.36u pd=1.18u    ; holds the plate of an off unit at the virtual ground, so that no node floats with the output swing. Its gate is the pin, at a quiet 0 V while it conducts.
 
 * bit 2, 4 units of cnom/30
 xc2_0 t2 vg cap_cmim w=7.40u l=7.40u
@@ -90,17 +91,20 @@ xc2_2 t2 vg cap_cmim w=7.40u l=7.40u
 xc2_3 t2 vg cap_cmim w=7.40u l=7.40u
 xmn2 t2 trim2 out vss sg13_lv_nmos w=16u l=0.25u ng=4 as=4.08p ad=2.72p ps=14.04u pd=9.36u
 xmp2 t2 trim2b out vdd sg13_lv_pmos w=8u l=0.25u ng=2 as=2.72p ad=1.36p ps=9.36u pd=4.68u
+xmk2 t2 trim2 vg vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.17p ps=2.36u pd=1.18u
 
 * bit 1, 2 units of cnom/30
 xc1_0 t1 vg cap_cmim w=7.40u l=7.40u
 xc1_1 t1 vg cap_cmim w=7.40u l=7.40u
 xmn1 t1 trim1 out vss sg13_lv_nmos w=8u l=0.25u ng=2 as=2.72p ad=1.36p ps=9.36u pd=4.68u
 xmp1 t1 trim1b out vdd sg13_lv_pmos w=4u l=0.25u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u
+xmk1 t1 trim1 vg vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.17p ps=2.36u pd=1.18u
 
 * bit 0, 1 unit of cnom/30
 xc0_0 t0 vg cap_cmim w=7.40u l=7.40u
 xmn0 t0 trim0 out vss sg13_lv_nmos w=4u l=0.25u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u
 xmp0 t0 trim0b out vdd sg13_lv_pmos w=2u l=0.25u ng=2 as=0.68p ad=0.34p ps=3.36u pd=1.68u
+xmk0 t0 trim0 vg vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.17p ps=2.36u pd=1.18u
 .ends integrator1_trim
 
 .subckt integrator1_opamp inp inn outp outn ibias vcmo vdd vss

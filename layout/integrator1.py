@@ -160,6 +160,7 @@ def cmim(x, y, size, top_net, bottom_net, band, top_at=1.4):
 # sheet, at an offset of its row, to the band below.
 
 UNIT = 7.4
+FIXED = 35.69
 VG_CAP = 14.0
 PITCH_X = UNIT + 1.2
 PITCH_Y = 10.45
@@ -168,7 +169,7 @@ OFFSETS = [1.2, 2.6, 4.0, 5.4]
 
 
 def c1(x, y, vg, out, bits, band, mirror):
-    fixed = 35.77
+    fixed = FIXED
     grid_width = 4 * PITCH_X
     if mirror:
         grid_x, fixed_x, bar_x = x, x + grid_width, x - 1.8
@@ -207,6 +208,10 @@ def trim_switches_p(side, out):
         (f"{side}p1", 4, 0.25, 2, f"{side}.t1", "trim1b", out),
         (f"{side}p0", 2, 0.25, 2, f"{side}.t0", "trim0b", out),
     ]
+
+
+def keepers(side, vg):
+    return [(f"{side}k{bit}", 1, 0.5, 2, f"{side}.t{bit}", f"trim{bit}", vg) for bit in (3, 2, 1, 0)]
 
 
 inverters_n = [(f"i{bit}n", 0.5, 0.13, 1, f"trim{bit}b", f"trim{bit}", "vss") for bit in (3, 2, 1, 0)]
@@ -342,7 +347,7 @@ def mos_row(groups, floor, below, above, gap=3.0):
 row_trim = [
     ("nmos", "ptap1", trim_switches("p", "outn")[::-1], "vss"),
     ("rppd", [(1, 3.0, "a.xp", "a.zp")]),
-    ("pmos", "ntap1", trim_switches_p("p", "outn")[::-1] + trim_switches_p("n", "outp"), "vdd"),
+    ("pmos", "ntap1", trim_switches_p("p", "outn")[::-1] + keepers("p", "vgp")[::-1] + keepers("n", "vgn") + trim_switches_p("n", "outp"), "vdd"),
     ("rppd", [(1, 3.0, "a.xn", "a.zn"), (4, 0.5, "a.cmc", "a.cmg")]),
     ("nmos", "ptap1", trim_switches("n", "outp"), "vss"),
 ]
@@ -396,7 +401,7 @@ def build(known):
     floor = band_at(5, floor, known)
 
     cap_y = floor + 3.0
-    c1_width = 35.77 + 1.2 + 4 * PITCH_X
+    c1_width = FIXED + 1.2 + 4 * PITCH_X
     x = -(2 * c1_width + 2 * 26.0 + 2 * 10.0 + 2 * (VG_CAP + 3.0) + 5 * 3.0) / 2
     # C1 on the vgp side integrates onto outn, and the other onto outp
     c1(x, cap_y, "vgp", "outn", {bit: f"p.t{bit}" for bit in range(4)}, 5, mirror=False)
