@@ -657,8 +657,10 @@ out of reach after three.
      - The revision's loads at 1.25 um length lower the pole at cmg, and
        its second stage of 1.33 times the gm, inside the common-mode loop,
        raises the loop's crossover.
-     - Open: the four corners meet the row, and the loop's compensation is
-       not yet revised for the crossing (pending).
+     - Met from 872682f on, without a change to the loop itself: C1's trim
+       switches moved to the output side took C1's bottom-plate sheet off
+       the outputs (integrator1 rows below), and make crossings read
+       45.80 deg there.
    * - quantizer bench
      - About 260 s a corner, twelve transients.
      - Each ripple phase ran its own short placing run.
@@ -687,3 +689,93 @@ out of reach after three.
        corners' figures are unchanged. That run took 1241 s of wall time
        and 6021 s of user CPU; the cycles of the modulator and quantizer
        benches, which the rows fix, take most of it (pending).
+   * - psrr bench
+     - With d, db and the trim pins at the supply node, as the quantizer's
+       output inverters and the host's logic drive them, psrr read 45.22 dB
+       at slow_hot (seed 19, d high), 51.01, 49.96 and 50.36 dB at tt,
+       slow_cold and fast_hot, against 46.32 dB at slow_hot with ideal
+       levels (``signoff sim signoff/ormct2.toml psrr`` on the circuits of
+       2074687).
+     - The deck held d and db at the parameter vdd, and trim.inc drove the
+       pins from sources of the parameter vdd.
+     - d and db come from voltage-controlled sources of the supply node, and
+       trim.inc gives every high pin the supply node's voltage in every
+       bench (d2ba095).
+   * - integrator1
+     - psrr at slow_hot with the bench above, attempt 1: a vss rail over
+       the virtual grounds' rails in every band and 6 um of clearance
+       around their trunks, the trim switches still on the virtual-ground
+       side. 45.74 dB (seed 16, d low).
+     - A high trim pin pulls its ripple through the on trim switches' NMOS
+       gates (up to 64/0.5 um) into both virtual grounds. The held dac turns
+       that common mode into a differential current, because the on N
+       cell's output conductance (94 nS at slow_hot, its 40/32 um unit's
+       1.2 uS over a cascode gain of 13) is about seven times the P cell's.
+       The share is the same without mismatch, and an ideal N cell removes
+       it. The layout added 3.8 fF more from trim0 and trim3 to vgn than to
+       vgp, from vgn's rail beside trim0's and a trim3 trunk 2.8 um from
+       vgn's.
+     - Not adopted alone. The shield and the clearance are kept in the
+       revision below.
+   * - integrator1
+     - Attempt 2, C1's bottom plates on the virtual ground and the trim
+       switches on the output side, at 0.5 um, with the shield: psrr 47.38
+       dB at slow_hot, but opamp1_pm 45.4 deg at fast_hot and cmfb_pm 43.40
+       deg at cold_fast_passives (44.92 before).
+     - On the virtual ground the on switches' channels had set op-amp 1's
+       feedback factor (0.47 at fast_hot, 0.58 without them), and on the
+       output they loaded both loops.
+     - Not adopted. A shorter switch does not help at equal on-resistance:
+       at slow_cold and 0.6 V, Ron times channel area is 11.5 to 16 kOhm um2
+       from 0.25 to 0.7 um, because the halo raises the short device's
+       threshold.
+   * - integrator1 and dac
+     - Attempt 3, adopted from f2496ff on.
+     - The switches' channels, the feedback factor and vcn's resistance, as
+       above. The off n-switch driver's gate also couples d or db into vcn,
+       which is the on n switch's gate (0.4 dB of the worst slow_hot seed).
+     - Trim switches on the output side at 0.25 um and half the width, a
+       quarter of the channel on the outputs (Ron 1.2 kOhm at slow_cold and
+       0.6 V). 590 fF between the virtual grounds in two halves of opposite
+       orientation holds the feedback factor. The shield and clearance of
+       attempt 1. A second copy of the dac's vcn stack, which alone took the
+       worst slow_hot seed from 46.64 to 47.45 dB on the same draws. Each
+       change of the drawn block draws its mismatch anew (the extraction
+       orders the devices), and the worst of 20 at slow_hot read 46.90,
+       48.17 and 45.88 dB over three such drawings.
+   * - integrator1
+     - The characterisation's swing sweep at tt had not finished after 35
+       min (a clean clone of f2496ff), and at slow_hot its trim search found
+       code 12 (Rin C1 0.9866) against trim.inc's 13 (1.0151).
+     - An off unit's plate floated between the output and the supply, held
+       by leakage alone, so every point of the sweep needed gmin stepping.
+       The new wiring added 0.4% to C1.
+     - A 1/0.5 um PMOS from each plate to the virtual ground, gated by the
+       trim pin, which sits at a quiet 0 V while it conducts: 36 s. C1's
+       fixed part at 35.69 um: code 13 at slow_hot with 1.0123, and the
+       search agrees with trim.inc at every corner (872682f).
+   * - dac
+     - At slow_hot the low held state read 7.6 dB below the high one without
+       mismatch (51.7 against 59.3 dB).
+     - The second off-switch copy on the n master balanced tt, slow_cold and
+       fast_hot. The in-quadrature difference of the two states crosses zero
+       near no copy at slow_hot and near 1.8 copies elsewhere.
+     - Half a second copy, the minimax over the corners: the difference is
+       0.94e-3 of the ripple at slow_hot and at most 0.74e-3 elsewhere,
+       against 1.83e-3. psrr at slow_hot 46.89 dB against 45.88 dB on the
+       same draws (872682f).
+   * - cmfb bench
+     - At slow_cold on f2496ff the op-amp 2 runs found no crossover, and op-amp
+       1 read 60.2 deg against 51.6.
+     - Each ac searches the operating point again, and the search from the
+       previous point, with gmin stepping skipped, ended in another state.
+     - Every search starts at gmin stepping, as in the psrr bench: 51.57
+       and 70.83 deg at slow_cold.
+   * - op-amp 1
+     - The worst psrr seeds at slow_hot are set by op-amp 1 itself. In seed
+       18, before the half copy on the dac's n master, 5.1e-3 of the ripple
+       reached the outputs, and op-amp 1's supply connection gave 4.1e-3 of
+       it in phase with the supply, its second stage's sources 4.9e-3 alone.
+     - xp and xn follow vdd to 1.9% at 100 kHz, and the mismatch of xm5 and
+       xm6 turns the rest into a differential current.
+     - Open: psrr holds at every corner, with 0.9 dB of margin at slow_hot.

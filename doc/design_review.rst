@@ -371,9 +371,9 @@ builds; until then they stand in signoff/pending.
      - the corners are not closed
      - make crossings again on the current netlists, with psrr and
        dac_startup added.
-     - make crossings, which now runs both (doc/crossings.rst, at
-       6b02bf5). cmfb_pm reads 44.92 deg at cold_fast_passives (pending,
-       crossing_cmfb_pm).
+     - make crossings, which now runs both (doc/crossings.rst). cmfb_pm
+       read 44.92 deg at cold_fast_passives at 6b02bf5, and 45.80 deg
+       at 872682f.
    * - 39
      - A noise test at rel = 0.3 passed a factor of 2 in power, the Icarus
        tests skipped without iverilog, and the loop figures had no
@@ -430,3 +430,9 @@ builds; until then they stand in signoff/pending.
        the 20 seeds' sigmas read 4 to 22% below the 100 seeds' for the
        skew (22% at fast_hot, about 0.3 counts of the zero count there),
        12 to 13% below for the gain and 9 to 11% above for the offset.
+   * - 46
+     - The psrr bench held d, db and the trim pins ideal, but the chip
+       drives them from the rippling supply (45.22 dB at slow_hot).
+     - misses psrr
+     - The bench drives them so. C1's trim switches sit on the output.
+     - psrr bench.

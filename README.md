@@ -35,7 +35,7 @@ doc/design_notes.rst).
 
 | Block | File | Contents | View |
 |---|---|---|---|
-| integrator1 | ip/integrator1.spice, layout/integrator1.py | op-amp 1 with resistive CMFB, Rin, Rref as four Rin strings, C1 with the 4-bit trim | drawn, extracted |
+| integrator1 | ip/integrator1.spice, layout/integrator1.py | op-amp 1 with resistive CMFB, Rin, Rref as four Rin strings, C1 with the 4-bit trim switched on the output side, 590 fF between the virtual grounds | drawn, extracted |
 | integrator2 | ip/integrator2.spice | op-amp 2 with resistive CMFB, R2, Rz, C2 with the trim | schematic |
 | quantizer | ip/quantizer.spice, layout/quantizer.py | clock buffer, degenerated preamp with the k0 cell, StrongARM, NAND SR latch, RC delay line, retiming flip-flop, output drivers | drawn, extracted |
 | dac | ip/dac.spice | reference op-amp driving a replica of the cells at four times their current, P and N cells with cascoded steering switches, switch drivers, vcmo and ik0 copies, start-up | schematic |
@@ -46,65 +46,57 @@ doc/design_notes.rst).
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone of 715c62f
-with an empty HOME (`signoff run` on each configuration in signoff/), with
-integrator1 and the quantizer simulated from their extracted layouts and the
-other blocks from their schematics; they are copied from the run's
-values.csv files. doc/datasheet.rst lists every row with its view, generated
-from the same run. Limits are the specification's. The rows still open stand
-in signoff/pending with their reasons, and CI prints that list.
+The figures below come from one run of `signoff run` on each configuration in
+signoff/, in a clean clone of 872682f, with integrator1 and the quantizer
+simulated from their extracted layouts and the other blocks from their
+schematics; they are copied from the run's values.csv files.
+doc/datasheet.rst lists every row with its view, generated from the same run.
+Limits are the specification's. The rows still open stand in signoff/pending
+with their reasons, and CI prints that list.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot | View |
 |---|---|---|---|---|---|---|
-| sndr at -6 dBFS | at least 60 dB | 64.24 | 61.58 | 63.41 | 62.48 | model |
-| sndr_stretch | at least 64 dB (stretch) | 64.24 | 61.58 | 63.41 | 62.48 | model |
-| testmode_zero, furthest over 3-sigma offset and skew | 2040 to 2056 | 2044 | 2053 | 2053 | 2044 | model with the logic, 20 seeds a corner |
-| testmode_span, furthest over 3-sigma gain and offset | 2040 to 2056 | 2037 | 2059 | 2037 | 2035 | same, missed |
-| model_agreement (density_error) | at most 0.02 | 0 | 0.0125 | 0.00625 | 0.00625 | model against transistors |
-| convert_corners (density at 0.3 FS) | 0.63 to 0.67 | 0.650 | 0.644 | 0.650 | 0.644 | extracted integrator1 and quantizer |
-| supply_current | at most 4.6 mA | 1.83 | | | | same |
+| sndr at -6 dBFS | at least 60 dB | 63.17 | 62.27 | 63.18 | 62.95 | model |
+| sndr_stretch | at least 64 dB (stretch) | 63.17 | 62.27 | 63.18 | 62.95 | model, missed |
+| testmode_zero, furthest over 3-sigma offset and skew | 2040 to 2056 | 2045 | 2052 | 2044 | 2044 | model with the logic, 20 seeds a corner |
+| testmode_span, furthest over 3-sigma gain and offset | 2040 to 2056 | 2056 | 2057 | 2040 | 2038 | same, missed |
+| model_agreement (density_error) | at most 0.02 | 0 | 0 | 0 | 0 | model against transistors |
+| convert_corners (density at 0.3 FS) | 0.63 to 0.67 | 0.650 | 0.650 | 0.644 | 0.650 | extracted integrator1 and quantizer |
+| supply_current | at most 4.6 mA | 1.84 | | | | same |
 | opamp1_gain | at least 45 dB | 54.2 | 54.6 | 49.3 | 53.1 | extracted |
-| opamp1_gbw | at least 100 MHz | 152.6 | 118.7 | 179.3 | 200.5 | extracted |
-| opamp1_pm | at least 55 deg | 64.9 | 68.7 | 58.6 | 59.8 | extracted |
+| opamp1_gbw | at least 100 MHz | 152.8 | 118.9 | 179.4 | 200.6 | extracted |
+| opamp1_pm | at least 55 deg | 69.2 | 75.2 | 58.4 | 58.6 | extracted |
 | opamp2_pm | at least 45 deg | 57.0 | 60.4 | 54.8 | 53.0 | schematic |
-| cmfb_pm, worse op-amp | at least 45 deg | 49.3 | 50.7 | 49.6 | 48.7 | extracted integrator1 |
-| vref_pm | at least 45 deg | 58.1 | 50.5 | 67.7 | 67.1 | extracted integrator1 |
-| quantizer_delay | at most 2 ns | 0.81 | 1.87 | 1.47 | 0.59 | extracted |
-| psrr, worst of 20 | at least 46 dB | 57.0 | 51.6 | 46.3 | 51.1 | extracted integrator1 |
+| cmfb_pm, worse op-amp | at least 45 deg | 49.9 | 51.6 | 50.6 | 49.1 | extracted integrator1 |
+| vref_pm | at least 45 deg | 60.1 | 52.9 | 69.0 | 68.5 | extracted integrator1 |
+| quantizer_delay | at most 2 ns | 0.82 | 1.87 | 1.47 | 0.59 | extracted |
+| psrr, worst of 20, d, db and trim pins at the supply node | at least 46 dB | 55.3 | 56.0 | 46.9 | 51.2 | extracted integrator1 |
 | bias_startup, worst of three ramps | at most 2 us | 0 | 0.13 | 0.14 | 0.30 | schematic |
-| noise (stretch) | at most 100 uVrms | 112.0 | 111.5 | 114.4 | 115.1 | extracted integrator1 |
+| noise (stretch) | at most 100 uVrms | 111.9 | 111.5 | 114.3 | 115.0 | extracted integrator1, missed |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | | RTL |
 | flow (violations, setup, hold) | 0, at least 0 ns, at least 0 ns | 0, 6.30, 0.099 | | | | routed, slow and fast Liberty |
-| time_constant (integrator1 alone) | 0.96 to 1.04 | 0.988 | 1.016 | | 1.012 | extracted |
+| time_constant (integrator1 alone) | 0.96 to 1.04 | 0.987 | 1.014 | | 1.011 | extracted |
 | quantizer_clock_to_d (quantizer alone) | at most 5 ns | 2.91 | 4.65 | | 2.04 | extracted |
 
 The model bench's 20 seeds in that run gave op-amp 1's offset a sigma of
-0.396 / 0.397 / 0.409 / 0.405 mV, the gain Idac Rin/vref 0.151 / 0.162 /
-0.144 / 0.147 % and the dac's signed edge skew 6.07 / 7.79 / 7.40 / 4.98 ps
+0.340 / 0.339 / 0.351 / 0.349 mV, the gain Idac Rin/vref 0.112 / 0.121 /
+0.110 / 0.112 % and the dac's signed edge skew 5.34 / 5.40 / 5.60 / 5.79 ps
 at tt / slow_cold / slow_hot / fast_hot. testmode_span misses at 3 sigma of
 the dac's gain and is out of reach in this architecture; its attempts are in
-doc/design_notes.rst. The thinnest margins are psrr at slow_hot (46.3 dB
-against 46), quantizer_delay at slow_cold (1.87 ns against 2) and cmfb_pm at
-fast_hot (48.7 deg). The SNDR against input level is in doc/sndr_sweep.rst,
+doc/design_notes.rst. The thinnest margins are psrr at slow_hot (46.9 dB
+against 46, set in its worst seeds by op-amp 1's second stage with mismatch),
+quantizer_delay at slow_cold (1.87 ns against 2) and opamp1_pm at slow_hot
+(58.4 deg against 55). The SNDR against input level is in doc/sndr_sweep.rst,
 which names its run.
 
-That CI run took 1241 s of wall time on 8 cores and 6021 s of user CPU, over
-the aim of 5000 s (pending, ci_time): the ormct2 rows took 691 s, its four
-planted faults 379 s and the quantizer's own configuration 85 s. The
-wall time of each bench, from its run folders, summed over its runs (longest
-run in brackets): modulator 2626 s over four corners (686 s; the transient
-and, at two corners, the block characterisation side by side, one ngspice
-thread each), model 1229 s (341 s; the characterisation at the other two
-corners, then 20 seeds over two workers and the Icarus runs), quantizer 506 s
-(139 s), psrr 395 s over 80 runs (10 s), opamp1 156 s (46 s), cmfb 78 s,
-noise 59 s, flow 57 s, startup 56 s over 12 runs, opamp2 38 s, vref 24 s and
-logic 1 s.
-
-Two later CI runs of the same circuits and benches, on clean clones of c035c9e
-and da01083 (pages and pending text changed), printed the same figures in
-1326 s of wall time and 6471 s of user CPU, and in 1119 s and 5350 s: the
-same work took about a fifth more or less CPU from run to run on this
-machine.
+That run took 1563 s of wall time on 8 cores and 7162 s of user CPU, over the
+aim of 5000 s (pending, ci_time), beside make crossings on two cores for its
+first seven minutes. The wall time of each bench, from its run folders, summed
+over its runs: modulator 3471 s over four corners (longest 886 s), model 1626 s,
+psrr 586 s over 80 runs, quantizer 568 s, cmfb 321 s, opamp1 321 s, the four
+planted faults 468 s. The CI runs of the circuits before it took 5350 to 6471 s
+of user CPU, and the same work took about a fifth more or less CPU from run
+to run on this machine.
 
 An earlier CI run, on a clean clone of 3646672 on a machine that ran ngspice
 about twice as slowly, took 4278 s, with modulator runs of 2451 to 2760 s,
@@ -144,7 +136,10 @@ through the corner's rsupply and lsupply, every transient bench adds the
 clock-rate ripple, and signal and clock sources have rsource and 0.2 ns edges.
 The trim code of each corner comes from benches/trim.inc (code 6 at tt, 2 at
 slow_cold, 13 at slow_hot and fast_hot), which the model bench's own trim
-search on the extracted integrator1 must match. The .ac and .noise benches close the
+search on the extracted integrator1 must match. A high trim pin is driven at
+the supply node, ripple included, as the host's logic on the shared supply
+drives it, and the psrr bench drives d and db from the supply node as the
+quantizer's output inverters do. The .ac and .noise benches close the
 integrator's DC path with a bench-only servo and print the virtual-ground
 common mode (vg_cm).
 
@@ -160,7 +155,7 @@ common mode (vg_cm).
 | opamp2 | .ac deck | pm_deg, vg_cm | opamp2_pm |
 | cmfb | .ac deck | pm_deg for each op-amp | cmfb_pm |
 | vref | .ac deck | pm_deg, loopgain_db | vref_pm |
-| psrr | .ac deck, int1 with dac and bias | psrr_db at 100 kHz, vg_cm | psrr |
+| psrr | .ac deck, int1 with dac and bias, d, db and the trim pins at the supply node | psrr_db at 100 kHz, vg_cm | psrr |
 | quantizer | .tran deck, post benches/quantizer_worst.py | delay_ns (worst of 8), retime_margin_ns | quantizer_delay |
 | startup | .tran deck, post benches/startup_settle.py | settle_us | bias_startup |
 | dac_startup | .tran deck from 0 V, post benches/dac_startup_settle.py | dac_settle_us, rref_error_mv | none (the planted fault dac_startup_leg_missing) |
@@ -168,7 +163,7 @@ common mode (vg_cm).
 | dac_edge | .tran deck | rise_ns, fall_ns, edge_skew_ps | none (recorded) |
 
 The whole CI run prints its time at its end. doc/modulator_tt.png is the bitstream and integrator outputs of the tt
-run of the modulator bench in the CI run of 715c62f.
+run of the modulator bench in the sign-off run in a clean clone of 872682f.
 
 Other records, outside CI: `make mismatch` (doc/mismatch.rst, 100 fixed seeds
 at the four corners of op-amp 1's offset, the DAC gain Idac Rin/vref and the
@@ -189,7 +184,7 @@ copy and whose row must then fail:
 | Fault | Slip | Caught by |
 |---|---|---|
 | opamp2_miller_crossed | op-amp 2's Miller capacitors crossed | opamp2_pm |
-| k0_copy_narrow | the k0 current copy drawn 40 um wide instead of 400 um | the model's sndr at tt alone, a command fault so that the seeds run once (57.6 dB in the faults check of the CI run of 715c62f) |
+| k0_copy_narrow | the k0 current copy drawn 40 um wide instead of 400 um | the model's sndr at tt alone, a command fault so that the seeds run once (57.99 dB in the faults check of the sign-off run of 872682f) |
 | input_pair_drains_crossed | op-amp 1's input pair drains crossed in the layout | LVS of integrator1 |
 | logic_lsb_first | the count shifted out LSB first | logic_bench |
 | dac_startup_leg_missing | the dac's start-up leg left out | the dac_startup bench at slow_cold |
