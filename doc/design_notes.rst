@@ -712,7 +712,10 @@ out of reach after three.
        cell's output conductance (94 nS at slow_hot, its 40/32 um unit's
        1.2 uS over a cascode gain of 13) is about seven times the P cell's.
        The share is the same without mismatch, and an ideal N cell removes
-       it. The layout added 3.8 fF more from trim0 and trim3 to vgn than to
+       it. These figures come from scratch copies of the psrr deck of seed 19
+       at slow_hot, run without mismatch, with a common-mode charge injected
+       at the virtual grounds, and with the N cell's unit replaced by an
+       ideal source; the couplings come from its extracted netlist. The layout added 3.8 fF more from trim0 and trim3 to vgn than to
        vgp, from vgn's rail beside trim0's and a trim3 trunk 2.8 um from
        vgn's.
      - Not adopted alone. The shield and the clearance are kept in the
@@ -724,11 +727,13 @@ out of reach after three.
        deg at cold_fast_passives (44.92 before).
      - On the virtual ground the on switches' channels had set op-amp 1's
        feedback factor (0.47 at fast_hot, 0.58 without them), and on the
-       output they loaded both loops.
+       output they loaded both loops (the loop gain and feedback factor from
+       the opamp1 bench's two runs at fast_hot).
      - Not adopted. A shorter switch does not help at equal on-resistance:
        at slow_cold and 0.6 V, Ron times channel area is 11.5 to 16 kOhm um2
        from 0.25 to 0.7 um, because the halo raises the short device's
-       threshold.
+       threshold (an operating point of the NMOS and PMOS pair alone at W/L
+       128 and 64, on the kit's ss models at -40 C).
    * - integrator1 and dac
      - Attempt 3, adopted from f2496ff on.
      - The switches' channels, the feedback factor and vcn's resistance, as
@@ -736,27 +741,35 @@ out of reach after three.
        which is the on n switch's gate (0.4 dB of the worst slow_hot seed).
      - Trim switches on the output side at 0.25 um and half the width, a
        quarter of the channel on the outputs (Ron 1.2 kOhm at slow_cold and
-       0.6 V). 590 fF between the virtual grounds in two halves of opposite
+       0.6 V, from the same operating point, 0.26 kOhm for the 0.5 um
+       switch). 590 fF between the virtual grounds in two halves of opposite
        orientation holds the feedback factor. The shield and clearance of
        attempt 1. A second copy of the dac's vcn stack, which alone took the
-       worst slow_hot seed from 46.64 to 47.45 dB on the same draws. Each
-       change of the drawn block draws its mismatch anew (the extraction
-       orders the devices), and the worst of 20 at slow_hot read 46.90,
-       48.17 and 45.88 dB over three such drawings.
+       worst slow_hot seed from 46.64 to 47.45 dB on the same draws (the
+       stack appended at the end of the dac in a scratch copy, so that no
+       other device's draw moved). Each change of the drawn block draws its
+       mismatch anew (the extraction orders the devices), and the worst of
+       20 at slow_hot read 46.90, 48.17 and 45.88 dB over three such
+       drawings (``signoff sim signoff/ormct2.toml psrr`` on the working
+       trees of f2496ff, of it with the keepers, and of it with the keepers
+       and the smaller fixed part, before the dac's half copy).
    * - integrator1
      - The characterisation's swing sweep at tt had not finished after 35
-       min (a clean clone of f2496ff), and at slow_hot its trim search found
+       min (signoff run in a clean clone of f2496ff, stopped), and at
+       slow_hot its trim search found
        code 12 (Rin C1 0.9866) against trim.inc's 13 (1.0151).
      - An off unit's plate floated between the output and the supply, held
        by leakage alone, so every point of the sweep needed gmin stepping.
        The new wiring added 0.4% to C1.
      - A 1/0.5 um PMOS from each plate to the virtual ground, gated by the
-       trim pin, which sits at a quiet 0 V while it conducts: 36 s. C1's
+       trim pin, which sits at a quiet 0 V while it conducts: the same deck
+       with keepers added to its extracted netlist ran in 36 s. C1's
        fixed part at 35.69 um: code 13 at slow_hot with 1.0123, and the
        search agrees with trim.inc at every corner (872682f).
    * - dac
      - At slow_hot the low held state read 7.6 dB below the high one without
-       mismatch (51.7 against 59.3 dB).
+       mismatch (51.7 against 59.3 dB, sample 1's psrr deck of 872682f's
+       netlists without its mismatch sections, with two full copies).
      - The second off-switch copy on the n master balanced tt, slow_cold and
        fast_hot. The in-quadrature difference of the two states crosses zero
        near no copy at slow_hot and near 1.8 copies elsewhere.
@@ -777,5 +790,8 @@ out of reach after three.
        reached the outputs, and op-amp 1's supply connection gave 4.1e-3 of
        it in phase with the supply, its second stage's sources 4.9e-3 alone.
      - xp and xn follow vdd to 1.9% at 100 kHz, and the mismatch of xm5 and
-       xm6 turns the rest into a differential current.
+       xm6 turns the rest into a differential current (the same deck split
+       by the device groups of the extracted integrator1, each group's
+       supply terminal alone carrying the ripple, and its nodes probed
+       without mismatch).
      - Open: psrr holds at every corner, with 0.9 dB of margin at slow_hot.

@@ -44,7 +44,7 @@ xcn vgn outp trim3 trim2 trim1 trim0 trim3b trim2b trim1b trim0b vdd vss integra
 
 * 590 fF between the virtual grounds in two halves of opposite orientation, so that each side
 * sees one top and one bottom plate. It holds op-amp 1's feedback factor, which the on trim
-* switches' channels set while they sat on the virtual grounds (phase margin 45 deg at fast_hot
+* switches' channels set while they sat on the virtual grounds (phase margin 46 deg at fast_hot
 * without it).
 xcvga vgp vgn cap_cmim w=14.0u l=14.0u    ; 295 fF
 xcvgb vgn vgp cap_cmim w=14.0u l=14.0u
@@ -82,7 +82,7 @@ xc3_6 t3 vg cap_cmim w=7.40u l=7.40u
 xc3_7 t3 vg cap_cmim w=7.40u l=7.40u
 xmn3 t3 trim3 out vss sg13_lv_nmos w=32u l=0.25u ng=8 as=6.8p ad=5.44p ps=23.4u pd=18.72u                                  ; ron 1.2 kohm at slow_cold and 0.6 V, 0.8 ns with 0.67 pF; 0.25 um keeps the channel that loads the output at a quarter of the area of a 0.5 um switch
 xmp3 t3 trim3b out vdd sg13_lv_pmos w=16u l=0.25u ng=4 as=4.08p ad=2.72p ps=14.04u pd=9.36u    ; pmos half of the transmission gate, keeps ron low over the output swing
-xmk3 t3 trim3 vg vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.17p ps=2.36u pd=1.18u    ; holds the plate of an off unit at the virtual ground, so that no node floats with the output swing. Its gate is the pin, at a quiet 0 V while it conducts.
+xmk3 t3 trim3 vg vdd sg13_lv_pmos w=1u l=0.5u ng=2 as=0.34p ad=0.17p ps=2.36u pd=1.18u    ; holds the plate of an off unit at the virtual ground, so that no node floats with the output swing. Its gate is the pin, at a quiet 0 V while it conducts. It carries leakage only, so it is the smallest two-finger device whose drops the row routes.
 
 * bit 2, 4 units of cnom/30
 xc2_0 t2 vg cap_cmim w=7.40u l=7.40u

@@ -94,9 +94,11 @@ aim of 5000 s (pending, ci_time), beside make crossings on two cores for its
 first seven minutes. The wall time of each bench, from its run folders, summed
 over its runs: modulator 3471 s over four corners (longest 886 s), model 1626 s,
 psrr 586 s over 80 runs, quantizer 568 s, cmfb 321 s, opamp1 321 s, the four
-planted faults 468 s. The CI runs of the circuits before it took 5350 to 6471 s
-of user CPU, and the same work took about a fifth more or less CPU from run
-to run on this machine.
+planted faults 468 s. The CI run of .ci/run on a clean clone of c718057 (the
+documents of that run added) with an empty HOME printed the same figures in
+1463 s of wall time and 7277 s of user CPU. The CI runs of the circuits before
+it took 5350 to 6471 s of user CPU, and the same work took about a fifth more
+or less CPU from run to run on this machine.
 
 An earlier CI run, on a clean clone of 3646672 on a machine that ran ngspice
 about twice as slowly, took 4278 s, with modulator runs of 2451 to 2760 s,
