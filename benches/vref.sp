@@ -1,5 +1,4 @@
-dac reference loop gain and phase margin
-.include ../ip/dac.spice
+dac reference loop gain and phase margin, broken at the reference pair's gate
 .include ../ip/integrator1.spice
 .include ../ip/bias.spice
 .include trim.inc
@@ -9,28 +8,31 @@ vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd_l {rsupply}
 lsupply vdd_l vdd {lsupply}
 
-* reference from a 50 Ohm driver, carrying the ac stimulus
-vref vref_source 0 dc {vref} ac 1
+* reference from a 50 Ohm driver
+vref vref_source 0 {vref}
 rref vref_source vref {rsource}
 
-* dac held in one state
-vd d_source 0 {vdd}
-vdb db_source 0 0
+* dac held in one state, d high for dstate = 1 and low for dstate = 0
+.param dstate = 1
+vd d_source 0 {dstate*vdd}
+vdb db_source 0 {(1 - dstate)*vdd}
 rd d_source d {rsource}
 rdb db_source db {rsource}
 
-* The inputs sit at full scale, vcm +/- vref, because with d held at 1 that is
-* the only input the dac current balances. At vcm the 20 uA difference would
-* need 10 V across the servo and the first integrator rails.
-vinp vinp_source 0 {vcm + vref}
-vinn vinn_source 0 {vcm - vref}
+* The inputs sit at full scale, vcm +/- vref with the sign of the held state, because that is
+* the only input the held dac current balances. At vcm the 20 uA difference would need 10 V
+* across the servo and the first integrator rails.
+vinp vinp_source 0 {vcm + (2*dstate - 1)*vref}
+vinn vinn_source 0 {vcm - (2*dstate - 1)*vref}
 rinp vinp_source vinp {rsource}
 rinn vinn_source vinn {rsource}
 
 xbias ib1 ib2 ibq ibd vdd 0 bias
 xload2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload3 ibq ibq 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdut d db vref rref vgp vgn vcmo ik0 ibd vdd 0 dac
+* the dac with the reference pair's xa1 gate on rref_g, written by benches/vref.py from the
+* corner's netlist
+xdut d db vref rref rref_g vgp vgn vcmo ik0 ibd vdd 0 dac_loop_break
 * the quantizer's k0 diode, a stand-in for the receiving block
 xk0load ik0 ik0 0 0 sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xint1 vinp vinn vgp vgn int1p int1n rref trim3 trim2 trim1 trim0 ib1 vcmo vdd 0 integrator1
@@ -42,52 +44,54 @@ rservop servop vgn 1meg
 lservon int1n servon 1e6
 rservon servon vgp 1meg
 
-* second excitation, a current into rref
-iinj 0 rref dc 0 ac 0
-
 * rshunt gives the off trim plates a dc path, without it the operating point fails
 .options rshunt=1e11
 
-* The loop is read from two excitations, because with vref alone the op-amp's common-mode
-* gain enters the reading and, once it exceeds one over the loop gain, turns its sign. With
-* ad the op-amp's differential gain to pg and b the gain from pg back to rref, the loop gain
-* is ad*b. The first run drives vref, the second injects current at rref, and
-* pg = ad*(vref - rref) + ac*(vref + rref)/2 in both gives ad.
+* The loop is broken at xa1's gate and closed again through vbreak, from rref (the loop's
+* output) to rref_g (its input). Middlebrook's double injection reads it: a voltage in
+* vbreak gives Tv = -v(rref)/v(rref_g); a current into rref_g, with vbreak an ammeter
+* carrying i from rref to rref_g, gives Ti = -i/(i + 1); and T = (Tv Ti - 1)/(Tv + Ti + 2).
+* Both d states are read; benches/vref.py prints the lower margin as pm_deg.
+vbreak rref rref_g dc 0 ac 0
+iinject 0 rref_g dc 0 ac 0
+
 .control
 set num_threads=1
-ac dec 20 1 1g
-let vref_1 = v(vref)
-let rref_1 = v(rref)
-let pg_1 = v(xdut.pg)
-set first_plot = $curplot
-alter vref acmag = 0
-alter iinj acmag = 1
-ac dec 20 1 1g
-let k2 = v(xdut.pg)/v(rref)
-let vref_1 = {$first_plot}.vref_1
-let rref_1 = {$first_plot}.rref_1
-let pg_1 = {$first_plot}.pg_1
-let ad = (pg_1 - k2*(vref_1 + rref_1))/(2*vref_1)
-let b = rref_1/pg_1
-let loop = ad*b
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-let start_phase = loop_phase[0]
-meas ac crossover when loop_db=0 fall=1
-meas ac crossover_phase find loop_phase at=crossover
-let pm_deg = 180 + crossover_phase
-let loopgain_db = loop_db[0]
-let crossover_mhz = crossover/1e6
-* common-mode share of the vref reading at 1 Hz, how far rref falls short of tracking vref
-let tracking_error_db = db(1 - rref_1[0]/vref_1[0])
-echo start_phase = $&start_phase
-echo tracking_error_db = $&tracking_error_db
-if abs(start_phase) > 30 | real(loop[0]) < 0
-  echo the loop reads positive feedback or starts far from 0 deg, no figure
-else
-  echo pm_deg = $&pm_deg
-  echo loopgain_db = $&loopgain_db
-  echo crossover_mhz = $&crossover_mhz
+foreach dstate 1 0
+  alterparam dstate = $dstate
+  reset
+  alter vbreak acmag = 1
+  alter iinject acmag = 0
+  ac dec 200 1 1g
+  let tv = -v(rref)/v(rref_g)
+  set voltage_plot = $curplot
+  alter vbreak acmag = 0
+  alter iinject acmag = 1
+  ac dec 200 1 1g
+  let i_break = i(vbreak)
+  let ti = -i_break/(i_break + 1)
+  let tv = {$voltage_plot}.tv
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  let start_phase = loop_phase[0]
+  meas ac crossover when loop_db=0 fall=1
+  meas ac crossover_phase find loop_phase at=crossover
+  echo start_phase_d$dstate = $&start_phase
+  if abs(start_phase) > 30 | real(loop[0]) < 0
+    echo with d at $dstate the loop reads positive feedback or starts far from 0 deg, no figure
+    quit 1
+  end
+  meas ac phase_crossover when loop_phase=-180 fall=1
+  meas ac phase_crossover_db find loop_db at=phase_crossover
+  let pm = 180 + crossover_phase
+  let loopgain = loop_db[0]
+  let crossover_mhz = crossover/1e6
+  let gain_margin = -phase_crossover_db
+  echo pm_deg_d$dstate = $&pm
+  echo gain_margin_db_d$dstate = $&gain_margin
+  echo loopgain_db_d$dstate = $&loopgain
+  echo crossover_mhz_d$dstate = $&crossover_mhz
 end
 .endc
 .end
