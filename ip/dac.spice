@@ -7,18 +7,18 @@ xb5 nc vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41
 xb11 vcp nb nc vss sg13_lv_nmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                              ; weak inversion with its gate on nb, so nc sits at 0.13 to 0.22 v and both stay saturated under vcp (0.39 v at slow_hot)
 xb2 vcp vcp vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u                                    ; vcp, leaves 0.23 v on the p units and 0.23 v on their switches at slow_hot
 xb3 vcn vcp vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                  ; about 0.5 uA, starts the vcn stack
-xb9 pv pgc vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                ; 10 uA into the vcn stack, held against vdd by the loop
+xb9 pv pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; 10 uA into the vcn stack, held against vdd by the loop
 xb10 vcn vcp pv vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; copy of the p switch
 xb8 vcn vcn nb vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                   ; four n switches wide, so vcn leaves 0.17 v on xb10 at slow_hot and the n unit keeps 0.37 v
 xb4 nb nb vss vss sg13_lv_nmos w=40u l=32u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                     ; n unit as diode, so the n units see their own vgs as vds
 * A second copy of the stack halves vcn's resistance at 100 kHz, where the off n-switch
 * driver's gate couples d or db into vcn and so into the on n switch's gate.
-xb9b pvb pgc vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
+xb9b pvb pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u
 xb10b vcn vcp pvb vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xb8b vcn vcn nb vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xb4b nb nb vss vss sg13_lv_nmos w=40u l=32u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xb6 vtn vcp vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                                  ; about 0.5 uA, starts the tail
-xb12 pt pgc vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                               ; 10 uA into the tail diode, held against vdd by the loop
+xb12 pt pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                ; 10 uA into the tail diode, held against vdd by the loop
 xb13 vtn vcp pt vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; copy of the p switch
 xb7 vtn vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                  ; tail diode, wide for a low vdsat
 xcbp vcp vdd cap_cmim w=60u l=60u                                                                                        ; holds vcp on vdd through ripple and switch charge
@@ -29,7 +29,7 @@ xa0 tail vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=
 xa9 tail vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; tail quarter
 xa10 tail vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                ; tail quarter
 xa11 tail vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                ; tail quarter, 40 uA for loop gain at 100 kHz
-xa1 x1n rref tail vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                  ; pair at 20 uA, no wider because its gate capacitance on rref sets a pole near the crossover (xrz below)
+xa1 x1n rref tail vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                  ; pair at 20 uA, no wider because its gate sets the pole at rref (pm 47 deg at slow_cold)
 xa2 x2n vref tail vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                  ; matched to xa1
 xa5 x1 vcas x1n vss sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                             ; pair cascode, leaves the pair 0.16 to 0.18 v at every corner
 xa6 pg vcas x2n vss sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                              ; matched to xa5
@@ -39,7 +39,7 @@ xa3 x1c x1 vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=
 xa13 x1 vcp x1c vdd sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u                                ; cascode
 xa4 x2c x1 vdd vdd sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u                                 ; mirror output, same vds as xa3
 xa14 pg vcp x2c vdd sg13_lv_pmos w=80u l=2u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u                                ; cascode
-xcc pgc vdd cap_cmim w=60u l=60u                                                                                         ; dominant pole with the p units' gates, referred to vdd so that they follow the ripple
+xcc pg vdd cap_cmim w=60u l=60u                                                                                          ; dominant pole, referred to vdd so that pg follows the ripple
 
 * replica of the cells at four times their current
 xr1 pr pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; p unit, wide for a low vdsat at slow_hot, long for matching and ro
@@ -90,13 +90,13 @@ xd7 gnn d vss vss sg13_lv_nmos w=2u l=1.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 xd8 gnn d vcn vcn sg13_lv_pmos w=24u l=0.39u ng=2 as=8.16p ad=4.56p ps=48.68u pd=24.76u                             ; matched to xd6
 
 * vcmo
-xm1 pm pgc vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                ; 10 uA, p unit
+xm1 pm pg vdd vdd sg13_lv_pmos w=160u l=8u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                                 ; 10 uA, p unit
 xm2 vcmo vcp pm vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; copy of the p switch
 xrm vcmo vss vss rppd w=1u l=233.3u b=0                                                                                  ; 60 kohm, 0.6 v at 10 uA
 xcm vcmo vss cap_cmim w=30u l=30u                                                                                        ; 1.35 pf, keeps ripple off vcmo
 
 * k0 current for the quantizer
-xk1 pk pgc vdd vdd sg13_lv_pmos w=400u l=8u ng=40 as=79.0p ad=76.0p ps=435.8u pd=415.2u                                  ; 25 uA, two and a half p units, so k0 also covers the op-amps' lag (see the model)
+xk1 pk pg vdd vdd sg13_lv_pmos w=400u l=8u ng=40 as=79.0p ad=76.0p ps=435.8u pd=415.2u                                   ; 25 uA, two and a half p units, so k0 also covers the op-amps' lag (see the model)
 xk2 ik0 vcp pk vdd sg13_lv_pmos w=100u l=0.5u ng=10 as=22.0p ad=19.0p ps=124.4u pd=103.8u                                ; two and a half copies of the p switch
 
 * start-up
@@ -114,13 +114,4 @@ xw2 outn vss cparasitic c=20f                                                   
 xw3 rref vss cparasitic c=20f                                                                                            ; rref route to integrator1
 xw4 vcmo vss cparasitic c=30f                                                                                            ; vcmo route to both integrators
 xw5 ik0 vss cparasitic c=30f                                                                                             ; ik0 route to the quantizer
-
-* compensation zero
-* The op-amp drives the gates of the replica and of the dac cells and their n master on pg, and
-* the bias copies' gates (vcn stack, tail, vcmo, k0) and xcc on pgc, through xrz. Those are close to
-* half of pg's capacitance, so xrz with them puts a zero near the pole that xa1's gate capacitance
-* sets on rref. No dc current flows in xrz, so pgc sits at pg. The cells and their n master stay
-* on pg, so that their current follows the replica's at 100 kHz (with them on pgc, psrr read
-* 0.35 dB lower at slow_hot).
-xrz pg pgc vss rppd w=2u l=1.65u b=0                                                                                     ; 250 ohm: vref_pm 54 deg at slow_cold (47 deg without it) at about the same gain margin, 6.8 dB (7.0 dB); 400 ohm read 56 deg at 5.9 dB
 .ends dac
