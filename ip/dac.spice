@@ -29,7 +29,7 @@ xa0 tail vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=
 xa9 tail vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                 ; tail quarter
 xa10 tail vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                ; tail quarter
 xa11 tail vtn vss vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                ; tail quarter, 40 uA for loop gain at 100 kHz
-xa1 x1n rref tail vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                  ; pair at 20 uA, no wider because its gate sets the pole at rref (pm 47 deg at slow_cold)
+xa1 x1n rref tail vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                  ; pair at 20 uA, no wider because its gate sets the pole at rref (vref_pm 46.9 deg at slow_cold)
 xa2 x2n vref tail vss sg13_lv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u                                  ; matched to xa1
 xa5 x1 vcas x1n vss sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                             ; pair cascode, leaves the pair 0.16 to 0.18 v at every corner
 xa6 pg vcas x2n vss sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u                              ; matched to xa5
