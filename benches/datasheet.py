@@ -543,7 +543,7 @@ FIGURES = [
                        "(``make sndr-sweep`` at revision 715c62f, doc/sndr_sweep.rst)."),
     ("spectrum.png", "Output spectrum of the model at -6 dBFS at tt, from the same run."),
     ("modulator_tt.png", "Bitstream and integrator outputs of the transistors at tt and 0.3 FS, with integrator1 "
-                         "and the quantizer extracted, from the modulator bench in the signoff run in a clean clone of 872682f."),
+                         "and the quantizer extracted, from the modulator bench in the signoff run in a clean clone of b75ed32."),
 ]
 
 LAYOUTS = [

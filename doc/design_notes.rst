@@ -205,8 +205,10 @@ out of reach after three.
      - vref printed pm_deg of 207 to 236 deg after the op-amp change.
      - The op-amp's common-mode gain flipped the sign of the single-injection
        reading.
-     - Two ac runs (vref, then a current into rref) solved for the true loop
-       gain, and no figure when the loop starts away from 0 deg.
+     - Two ac runs (vref, then a current into rref) solved for the op-amp's
+       differential gain, and no figure when the loop starts away from 0 deg.
+       Its product with rref/pg was not the loop gain near the crossover
+       (the dac bench row on the loop break, below).
    * - psrr and noise benches
      - Figures printed at slow_cold from an operating point with int1 at 4
        mV.
@@ -795,3 +797,41 @@ out of reach after three.
        supply terminal alone carrying the ripple, and its nodes probed
        without mismatch).
      - Open: psrr holds at every corner, with 0.9 dB of margin at slow_hot.
+   * - dac bench
+     - vref_pm read 50.46 deg at slow_cold on 2074687's circuits (its own
+       vref bench, ``signoff sim`` on a worktree), and the loop broken at
+       xa1's gate has 44.13 deg at 3.37 MHz, against at least 45.
+     - The bench read the loop as ad times b, b = rref/pg from the run that
+       drives vref, which assumes that rref moves only through pg. Near the
+       crossover part of the stimulus reaches rref around the loop, through
+       the reference pair's gate capacitance and the tail. Every vref_pm
+       figure in the rows above came from that formula.
+     - benches/vref.py writes the corner's dac again with xa1's gate on its
+       own pin, and the deck reads the loop there by Middlebrook's double
+       injection, in both held states (432b49b). On 2074687's circuits: tt
+       53.14, slow_cold 44.13, slow_hot 64.66, fast_hot 63.61 deg. On
+       0732bb4's, where the second vcn stack's p unit adds gate capacitance
+       on pg: 55.42, 46.91, 66.23 and 65.26 deg, the crossings 49.76 deg
+       and more (``signoff sim`` vref, on a worktree of each).
+   * - dac
+     - vref_pm 46.91 deg at slow_cold, crossover 3.15 MHz, gain margin 6.99
+       dB (sign-off run of b75ed32, whose dac is 0732bb4's): met, with 1.9
+       deg of margin.
+     - Rref with xa1's gate capacitance is the loop's second pole, near
+       10 MHz: with the gate driven from an ideal buffer in a scratch copy
+       of the deck the margin read 56.7 deg. The pair's area is set by the
+       dac gain matching.
+     - Not adopted. Scratch copies of the deck at slow_cold: xcc at twice
+       its area 48.5 deg. Every p unit but the replica's, and xcc, behind
+       120 Ohm from the op-amp's output, a zero near rref's pole: 57.0 deg,
+       but with the cells on the far side their ripple no longer followed
+       the replica's, and psrr's worst seed at slow_hot fell from 46.89 to
+       46.54 dB. The bias copies alone (vcn stacks, tail, vcmo, k0) and
+       xcc behind 250 Ohm (76bb40a): 54.03 deg at slow_cold and 60.76,
+       69.25, 68.42 deg elsewhere, psrr 46.90 dB at slow_hot, every row
+       met, but in its sign-off run in a clean clone sndr_stretch read
+       61.62 dB at slow_cold against 62.27, testmode_span 2058 counts
+       against 2057 and the 20-seed skew sigma 6.04 ps against 5.40: the
+       dac's edges came 1.5 to 5 ps earlier and k0 0.2% higher, and over
+       ten noise seeds of the model the mean sndr at slow_cold fell from
+       62.27 to 62.05 dB. The dac stays at 0732bb4's.

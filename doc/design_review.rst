@@ -436,3 +436,10 @@ builds; until then they stand in signoff/pending.
      - misses psrr
      - The bench drives them so. C1's trim switches sit on the output.
      - psrr bench.
+   * - 47
+     - The vref formula read the reference loop 6 deg high (44.1 deg at
+       slow_cold, broken exactly).
+     - misses vref_pm
+     - Broken at xa1's gate, the circuit holds 46.9 deg; a zero that
+       moved listed misses is left out.
+     - vref bench.

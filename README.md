@@ -47,7 +47,7 @@ doc/design_notes.rst).
 ## Results
 
 The figures below come from one run of `signoff run` on each configuration in
-signoff/, in a clean clone of 872682f, with integrator1 and the quantizer
+signoff/, in a clean clone of b75ed32, with integrator1 and the quantizer
 simulated from their extracted layouts and the other blocks from their
 schematics; they are copied from the run's values.csv files.
 doc/datasheet.rst lists every row with its view, generated from the same run.
@@ -68,7 +68,7 @@ with their reasons, and CI prints that list.
 | opamp1_pm | at least 55 deg | 69.2 | 75.2 | 58.4 | 58.6 | extracted |
 | opamp2_pm | at least 45 deg | 57.0 | 60.4 | 54.8 | 53.0 | schematic |
 | cmfb_pm, worse op-amp | at least 45 deg | 49.9 | 51.6 | 50.6 | 49.1 | extracted integrator1 |
-| vref_pm | at least 45 deg | 60.1 | 52.9 | 69.0 | 68.5 | extracted integrator1 |
+| vref_pm, loop broken at the reference pair's gate | at least 45 deg | 55.4 | 46.9 | 66.2 | 65.3 | extracted integrator1 |
 | quantizer_delay | at most 2 ns | 0.82 | 1.87 | 1.47 | 0.59 | extracted |
 | psrr, worst of 20, d, db and trim pins at the supply node | at least 46 dB | 55.3 | 56.0 | 46.9 | 51.2 | extracted integrator1 |
 | bias_startup, worst of three ramps | at most 2 us | 0 | 0.13 | 0.14 | 0.30 | schematic |
@@ -85,20 +85,21 @@ at tt / slow_cold / slow_hot / fast_hot. testmode_span misses at 3 sigma of
 the dac's gain and is out of reach in this architecture; its attempts are in
 doc/design_notes.rst. The thinnest margins are psrr at slow_hot (46.9 dB
 against 46, set in its worst seeds by op-amp 1's second stage with mismatch),
-quantizer_delay at slow_cold (1.87 ns against 2) and opamp1_pm at slow_hot
-(58.4 deg against 55). The SNDR against input level is in doc/sndr_sweep.rst,
+quantizer_delay at slow_cold (1.87 ns against 2), vref_pm at slow_cold (46.9
+deg against 45, gain margin 7.0 dB) and opamp1_pm at slow_hot (58.4 deg
+against 55). The SNDR against input level is in doc/sndr_sweep.rst,
 which names its run.
 
-That run took 1563 s of wall time on 8 cores and 7162 s of user CPU, over the
+That run took 1672 s of wall time on 8 cores and 7483 s of user CPU, over the
 aim of 5000 s (pending, ci_time), beside make crossings on two cores for its
-first seven minutes. The wall time of each bench, from its run folders, summed
-over its runs: modulator 3471 s over four corners (longest 886 s), model 1626 s,
-psrr 586 s over 80 runs, quantizer 568 s, cmfb 321 s, opamp1 321 s, the four
-planted faults 468 s. The CI run of .ci/run on a clean clone of c718057 (the
-documents of that run added) with an empty HOME printed the same figures in
-1463 s of wall time and 7277 s of user CPU. The CI runs of the circuits before
-it took 5350 to 6471 s of user CPU, and the same work took about a fifth more
-or less CPU from run to run on this machine.
+first 13 minutes. The wall time of each bench, from its run folders, summed
+over its runs: modulator 3738 s over four corners (longest 948 s), model 1599 s,
+quantizer 727 s, psrr 591 s over 80 runs, cmfb 357 s, opamp1 258 s, the four
+planted faults 514 s. The last CI run, .ci/run on a clean clone of c718057 (its
+circuits are this run's, its vref bench the formula's) with an empty HOME,
+took 1463 s of wall time and 7277 s of user CPU. The CI runs of the circuits
+before it took 5350 to 6471 s of user CPU, and the same work took about a fifth
+more or less CPU from run to run on this machine.
 
 An earlier CI run, on a clean clone of 3646672 on a machine that ran ngspice
 about twice as slowly, took 4278 s, with modulator runs of 2451 to 2760 s,
@@ -156,7 +157,7 @@ common mode (vg_cm).
 | opamp1 | .ac deck | gain_db, gbw_mhz, pm_deg, vg_cm | opamp1_gain, opamp1_gbw, opamp1_pm |
 | opamp2 | .ac deck | pm_deg, vg_cm | opamp2_pm |
 | cmfb | .ac deck | pm_deg for each op-amp | cmfb_pm |
-| vref | .ac deck | pm_deg, loopgain_db | vref_pm |
+| vref | command (benches/vref.py writes the dac again with the reference pair's xa1 gate on its own pin; benches/vref.sp, .ac, breaks the loop there and reads it by Middlebrook's double injection in both held d states) | pm_deg, gain_margin_db, loopgain_db, crossover_mhz, each state's and the worse | vref_pm |
 | psrr | .ac deck, int1 with dac and bias, d, db and the trim pins at the supply node | psrr_db at 100 kHz, vg_cm | psrr |
 | quantizer | .tran deck, post benches/quantizer_worst.py | delay_ns (worst of 8), retime_margin_ns | quantizer_delay |
 | startup | .tran deck, post benches/startup_settle.py | settle_us | bias_startup |
@@ -165,7 +166,7 @@ common mode (vg_cm).
 | dac_edge | .tran deck | rise_ns, fall_ns, edge_skew_ps | none (recorded) |
 
 The whole CI run prints its time at its end. doc/modulator_tt.png is the bitstream and integrator outputs of the tt
-run of the modulator bench in the sign-off run in a clean clone of 872682f.
+run of the modulator bench in the sign-off run in a clean clone of b75ed32.
 
 Other records, outside CI: `make mismatch` (doc/mismatch.rst, 100 fixed seeds
 at the four corners of op-amp 1's offset, the DAC gain Idac Rin/vref and the
@@ -186,7 +187,7 @@ copy and whose row must then fail:
 | Fault | Slip | Caught by |
 |---|---|---|
 | opamp2_miller_crossed | op-amp 2's Miller capacitors crossed | opamp2_pm |
-| k0_copy_narrow | the k0 current copy drawn 40 um wide instead of 400 um | the model's sndr at tt alone, a command fault so that the seeds run once (57.99 dB in the faults check of the sign-off run of 872682f) |
+| k0_copy_narrow | the k0 current copy drawn 40 um wide instead of 400 um | the model's sndr at tt alone, a command fault so that the seeds run once (57.99 dB in the faults check of the sign-off run of b75ed32) |
 | input_pair_drains_crossed | op-amp 1's input pair drains crossed in the layout | LVS of integrator1 |
 | logic_lsb_first | the count shifted out LSB first | logic_bench |
 | dac_startup_leg_missing | the dac's start-up leg left out | the dac_startup bench at slow_cold |
