@@ -19,7 +19,7 @@ from measure import MeasureError
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 # the figures that the deck echoes in each d state; its measures print others under one name in both
 STATES = ("d1", "d0")
-FIGURES = ("start_phase", "pm_deg", "gain_margin_db", "loopgain_db", "crossover_mhz")
+FIGURES = ("rref_error_mv", "start_phase", "pm_deg", "gain_margin_db", "loopgain_db", "crossover_mhz")
 NAMES = tuple(f"{figure}_{state}" for state in STATES for figure in FIGURES)
 # the reference pair's device that reads rref; its gate is the break
 PAIR_DEVICE = "xa1"

@@ -55,11 +55,22 @@ rservon servon vgp 1meg
 vbreak rref rref_g dc 0 ac 0
 iinject 0 rref_g dc 0 ac 0
 
+* A margin counts only with the loop settled, rref within 5 mV of vref, as in the psrr and noise
+* benches: a loop stuck at zero current or against a rail has no crossover of its own to read.
+.csparam vref_value = {vref}
+
 .control
 set num_threads=1
 foreach dstate 1 0
   alterparam dstate = $dstate
   reset
+  op
+  let rref_error_mv = (v(rref) - vref_value)*1e3
+  echo rref_error_mv_d$dstate = $&rref_error_mv
+  if abs(rref_error_mv) > 5
+    echo with d at $dstate rref is not within 5 mV of vref, no figure
+    quit 1
+  end
   alter vbreak acmag = 1
   alter iinject acmag = 0
   ac dec 200 1 1g

@@ -821,17 +821,19 @@ out of reach after three.
        10 MHz: with the gate driven from an ideal buffer in a scratch copy
        of the deck the margin read 56.7 deg. The pair's area is set by the
        dac gain matching.
-     - Not adopted. Scratch copies of the deck at slow_cold: xcc at twice
-       its area 48.5 deg. Every p unit but the replica's, and xcc, behind
+     - Not adopted. Scratch copies of 432b49b's vref deck on 0732bb4's
+       netlists at slow_cold, d high: xcc at twice its area 48.5 deg. Every p unit but the replica's, and xcc, behind
        120 Ohm from the op-amp's output, a zero near rref's pole: 57.0 deg,
        but with the cells on the far side their ripple no longer followed
        the replica's, and psrr's worst seed at slow_hot fell from 46.89 to
-       46.54 dB. The bias copies alone (vcn stacks, tail, vcmo, k0) and
+       46.54 dB (``signoff sim`` psrr on that working tree; seed 18's deck
+       with an ideal 116 Ohm read 46.55 dB). The bias copies alone (vcn stacks, tail, vcmo, k0) and
        xcc behind 250 Ohm (76bb40a): 54.03 deg at slow_cold and 60.76,
        69.25, 68.42 deg elsewhere, psrr 46.90 dB at slow_hot, every row
        met, but in its sign-off run in a clean clone sndr_stretch read
        61.62 dB at slow_cold against 62.27, testmode_span 2058 counts
        against 2057 and the 20-seed skew sigma 6.04 ps against 5.40: the
        dac's edges came 1.5 to 5 ps earlier and k0 0.2% higher, and over
-       ten noise seeds of the model the mean sndr at slow_cold fell from
+       ten noise seeds of the model (benches/model_run.py on the two runs'
+       characterised parameters) the mean sndr at slow_cold fell from
        62.27 to 62.05 dB. The dac stays at 0732bb4's.

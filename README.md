@@ -157,7 +157,7 @@ common mode (vg_cm).
 | opamp1 | .ac deck | gain_db, gbw_mhz, pm_deg, vg_cm | opamp1_gain, opamp1_gbw, opamp1_pm |
 | opamp2 | .ac deck | pm_deg, vg_cm | opamp2_pm |
 | cmfb | .ac deck | pm_deg for each op-amp | cmfb_pm |
-| vref | command (benches/vref.py writes the dac again with the reference pair's xa1 gate on its own pin; benches/vref.sp, .ac, breaks the loop there and reads it by Middlebrook's double injection in both held d states) | pm_deg, gain_margin_db, loopgain_db, crossover_mhz, each state's and the worse | vref_pm |
+| vref | command (benches/vref.py writes the dac again with the reference pair's xa1 gate on its own pin; benches/vref.sp, .ac, breaks the loop there and reads it by Middlebrook's double injection in both held d states, with no figure unless rref is within 5 mV of vref; tests/test_vref_loop.py checks the reading on a loop of ideal parts) | rref_error_mv, pm_deg, gain_margin_db, loopgain_db, crossover_mhz, each state's, and the worse | vref_pm |
 | psrr | .ac deck, int1 with dac and bias, d, db and the trim pins at the supply node | psrr_db at 100 kHz, vg_cm | psrr |
 | quantizer | .tran deck, post benches/quantizer_worst.py | delay_ns (worst of 8), retime_margin_ns | quantizer_delay |
 | startup | .tran deck, post benches/startup_settle.py | settle_us | bias_startup |
